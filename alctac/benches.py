@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------------
+# benches.py  Convert and trim benches on the simulated die
+# ------------------------------------------------------------------------------
+"""Command benches. Run from the project root with the SIGNOFF_* variables set.
+
+    python3 -m alctac.benches convert
+    python3 -m alctac.benches trim
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import figures, trim
+from .tester import NgspiceTester
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+NINE_NS = [round(value, 3) for value in np.linspace(-2.4, 2.4, 9)]
+
+
+def folder():
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+
+
+def trim_die():
+    tester = NgspiceTester(folder() / "trim", vdd=TRIM_VDD, temp=TRIM_TEMP)
+    result = trim.run(tester)
+    print(f"trim at {TRIM_TEMP} C and {TRIM_VDD} V: trim_cint {result.trim_cint}, trim_offset {result.trim_offset}, "
+          f"offset word {result.offset_word}, pre-trim LSB {result.pretrim_lsb_ps:.3f} ps, "
+          f"trimmed LSB {result.trimmed_lsb_ps:.3f} ps")
+    for reading in result.readings:
+        print("  reading: trim_cint {trim_cint:2d} trim_offset {trim_offset:3d} codes {high:g} and {low:g}".format(**reading))
+    return result, tester
+
+
+def report_time(testers, conversions):
+    seconds = sum(tester.cpu_seconds for tester in testers)
+    runs = sum(tester.runs for tester in testers)
+    print(f"ngspice: {runs} runs, {conversions} conversions, {seconds:.1f} CPU s, {seconds / conversions:.1f} CPU s per conversion")
+
+
+def convert():
+    result, trim_tester = trim_die()
+    tester = NgspiceTester(folder() / "convert")
+    intervals = [0.0] + NINE_NS
+    codes = tester.convert(intervals, result.trim_cint, result.trim_offset)
+    zero, nine = codes[0], codes[1:]
+    errors = figures.line_errors_lsb(NINE_NS, nine, result.offset_word)
+    print(f"conversions at {os.environ.get('SIGNOFF_CORNER', 'this corner')}:")
+    print(f"  interval  0.000 ns  code {zero:3d}")
+    for interval, code, error in zip(NINE_NS, nine, errors):
+        print(f"  interval {interval:+.3f} ns  code {code:3d}  error {error:+.2f} LSB")
+    trim_conversions = sum(2 for _ in result.readings)
+    report_time([trim_tester, tester], trim_conversions + len(intervals))
+    print(f"line_error_lsb = {figures.line_error_lsb(NINE_NS, nine, result.offset_word):.4f}")
+    print(f"fit_residual_lsb = {figures.fit_residual_lsb(NINE_NS, nine):.4f}")
+    print(f"lsb_error_pct = {figures.lsb_error_pct(NINE_NS, nine):.4f}")
+    print(f"zero_error_lsb = {figures.zero_error_lsb(zero, result.offset_word):.4f}")
+
+
+def trim_bench():
+    result, tester = trim_die()
+    report_time([tester], 2 * len(result.readings))
+    print(f"lsb_error_pct = {(result.trimmed_lsb_ps / 20.0 - 1) * 100:.4f}")
+    print(f"pretrim_lsb_ps = {result.pretrim_lsb_ps:.4f}")
+
+
+NOMINAL_CINT = 12
+
+
+def abnormal():
+    """Simultaneous edges, a lone hs edge, a lone ls edge and a normal pair, at 4 MS/s."""
+    from .tester import FIRST_EDGE_NS, PERIOD_NS
+    starts = [FIRST_EDGE_NS + index * PERIOD_NS for index in range(4)]
+    pairs = [(starts[0], starts[0]), (starts[1], None), (None, starts[2]), (starts[3], starts[3] + 1.0)]
+    tester = NgspiceTester(folder() / "abnormal")
+    events = tester.events(pairs, NOMINAL_CINT, 0)
+    for (hs, ls), event in zip(pairs + [(None, None)] * len(events), events):
+        print(f"  hs {hs if hs is None else f'{hs:.1f} ns'}, ls {ls if ls is None else f'{ls:.1f} ns'}: {event[0]} {event[1] if event[1] is not None else ''}")
+    report_time([tester], len(pairs))
+    kinds = [kind for kind, _ in events]
+    print(f"valid_count = {kinds.count('valid')}")
+    print(f"lost_count = {kinds.count('lost')}")
+    print(f"order_errors = {sum(a != b for a, b in zip(kinds, ['valid', 'lost', 'lost', 'valid'])) + abs(len(kinds) - 4)}")
+    if events and events[0][0] == "valid":
+        print(f"simultaneous_offset_lsb = {events[0][1] - 128}")
+
+
+def main(argv):
+    commands = {"convert": convert, "trim": trim_bench, "abnormal": abnormal}
+    if len(argv) != 2 or argv[1] not in commands:
+        print(f"usage: python3 -m alctac.benches {'|'.join(commands)}", file=sys.stderr)
+        return 2
+    commands[argv[1]]()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,202 @@
+# ------------------------------------------------------------------------------
+# tester.py  Whole-circuit conversions in ngspice
+# ------------------------------------------------------------------------------
+"""An ngspice tester: conversions of the whole macro on transistors.
+
+Each call to convert runs one transient with one conversion per interval, at
+4 MS/s, and reads code, valid and lost at the macro pins.
+"""
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+from .figures import ReadingError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+COMPOSITION = ["circuits/integrator.sp", "circuits/alctac.sp"]
+COSIM = "build/rtl/sar_ctrl"
+
+PERIOD_NS = 250.0
+FIRST_EDGE_NS = 120.0
+EDGE_PS = 50.0
+PULSE_NS = 60.0
+RESET_NS = 30.0
+CLK_NS = 20.0
+THRESHOLD = 0.5
+CODE_BITS = 8
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, so there are no codes."""
+
+
+def edge_times(intervals_ns):
+    """Rise times (hs, ls) in ns of each pair, the first edge on the period grid."""
+    pairs = []
+    for index, interval in enumerate(intervals_ns):
+        start = FIRST_EDGE_NS + index * PERIOD_NS
+        pairs.append((start, start + interval) if interval >= 0 else (start - interval, start))
+    return pairs
+
+
+def pwl(rises_ns, vdd):
+    """A PWL source text with 50 ps edges: high from each rise for PULSE_NS."""
+    ramp = EDGE_PS / 1000.0
+    points = ["0 0"]
+    for rise in rises_ns:
+        points += [f"{rise:.6f}n 0", f"{rise + ramp:.6f}n {vdd}", f"{rise + PULSE_NS:.6f}n {vdd}", f"{rise + PULSE_NS + ramp:.6f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, root=ROOT, pairs=None):
+    """The text of one conversion run. pairs, if given, holds (hs, ls) rise times in ns, None for no edge."""
+    if not 0 <= trim_cint <= 31 or not -16 <= trim_offset <= 15:
+        raise ValueError(f"trim_cint {trim_cint} or trim_offset {trim_offset} out of range")
+    pairs = pairs if pairs is not None else edge_times(intervals_ns)
+    last = max(time for pair in pairs for time in pair if time is not None)
+    stop = last + PERIOD_NS + 20.0
+    lines = ["* alctac conversions", f'.include "{header}"']
+    if temp is not None:
+        lines += [f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f'.include "{netlist}"'] + [f'.include "{root / part}"' for part in COMPOSITION]
+    lines += [
+        "",
+        "* Supplies and references",
+        "vdd      vdd_src 0 {vdd}",
+        "rvdd     vdd_src vdd 0.1",
+        "vref     vref_src 0 {vref}",
+        "rvref    vref_src vref 20",
+        "iibias   vdd ibias_src {ibias}",
+        "ribias   ibias_src ibias 1k",
+        "",
+        "* Clock, reset and edges through 50 ohm",
+        f"vclk     clk_src 0 pulse(0 {{vdd}} 7n {EDGE_PS}p {EDGE_PS}p {CLK_NS / 2 - EDGE_PS / 1000}n {CLK_NS}n)",
+        "rclk     clk_src clk 50",
+        f"vrst     rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})",
+        "rrst     rst_src rst_n 50",
+        f"vhs      hs_src 0 {pwl([hs for hs, _ in pairs if hs is not None], '{vdd}')}",
+        "rhs      hs_src hs_edge 50",
+        f"vls      ls_src 0 {pwl([ls for _, ls in pairs if ls is not None], '{vdd}')}",
+        "rls      ls_src ls_edge 50",
+        "",
+        "* Static trim inputs",
+    ]
+    for name, value in (("trim_cint", trim_cint), ("trim_offset", trim_offset & 31)):
+        for bit, level in enumerate(bits(value, 5)):
+            lines.append(f"v{name}{bit} {name}{bit} 0 {{{level} * vdd}}")
+    pins = " ".join([f"trim_cint{bit}" for bit in range(5)] + [f"trim_offset{bit}" for bit in range(5)])
+    outputs = " ".join([f"code{bit}" for bit in range(CODE_BITS)] + ["valid", "lost"])
+    lines += [
+        "",
+        "* Macro",
+        f"xdut vdd 0 vref ibias clk rst_n hs_edge ls_edge {pins} {outputs} alctac",
+        "",
+        "* Output loads",
+    ]
+    for index, node in enumerate(outputs.split()):
+        lines.append(f"xload{index} {node} 0 0 vdd vdd load{index} sky130_fd_sc_hd__inv_1")
+    saved = " ".join(f"v({node})" for node in outputs.split())
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        f"tran 20p {stop:.3f}n",
+        f"linearize {saved}",
+        f"wrdata pins.txt {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_events(path):
+    """Conversions at the pins in time order: ("valid", code) or ("lost", None)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ReadingError(f"cannot read {path}: {error}") from None
+    # wrdata writes a time column before each vector
+    if data.shape[1] != 2 * (CODE_BITS + 2) or len(data) < 2:
+        raise ReadingError(f"{path} holds {data.shape[1]} columns in {len(data)} rows, not {2 * (CODE_BITS + 2)} columns")
+    time = data[:, 0]
+    levels = data[:, 1::2]
+    vdd = np.max(levels)
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ReadingError(f"{path} holds no logic levels")
+    high = levels > THRESHOLD * vdd
+    events = []
+    for column, kind in ((CODE_BITS, "valid"), (CODE_BITS + 1, "lost")):
+        pulse = high[:, column]
+        rises = np.flatnonzero(pulse[1:] & ~pulse[:-1]) + 1
+        falls = np.flatnonzero(~pulse[1:] & pulse[:-1]) + 1
+        for rise in rises:
+            after = falls[falls > rise]
+            if not len(after):
+                raise ReadingError(f"{kind} rose at {time[rise] * 1e9:.1f} ns and never fell")
+            middle = (rise + after[0]) // 2
+            code = int(sum(int(high[middle, bit]) << bit for bit in range(CODE_BITS))) if kind == "valid" else None
+            events.append((time[rise], kind, code))
+    return [(kind, code) for _, kind, code in sorted(events, key=lambda event: event[0])]
+
+
+def read_pins(path, count):
+    """Codes of the conversions, one per valid pulse. A lost pulse fails."""
+    events = read_events(path)
+    if any(kind == "lost" for kind, _ in events):
+        raise ReadingError(f"lost raised in {sum(kind == 'lost' for kind, _ in events)} of {len(events)} conversions")
+    if len(events) != count:
+        raise ReadingError(f"{len(events)} valid conversions for {count} intervals")
+    return [code for _, code in events]
+
+
+class NgspiceTester:
+    """Converts intervals on the simulated die. One transient for each call."""
+
+    def __init__(self, folder, header=None, netlist=None, vdd=None, temp=None, minutes=20):
+        self.folder = pathlib.Path(folder)
+        self.header = pathlib.Path(header or os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(netlist or os.environ["SIGNOFF_NETLIST"])
+        self.vdd = vdd if vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        self.temp = temp
+        self.minutes = minutes
+        self.runs = 0
+        self.cpu_seconds = 0.0
+
+    def convert(self, intervals_ns, trim_cint, trim_offset):
+        folder = self._simulate(list(intervals_ns), trim_cint, trim_offset, None)
+        return read_pins(folder / "pins.txt", len(intervals_ns))
+
+    def events(self, pairs, trim_cint, trim_offset):
+        """Events at the pins for explicit (hs, ls) rise times in ns, None for a missing edge."""
+        folder = self._simulate([], trim_cint, trim_offset, pairs)
+        return read_events(folder / "pins.txt")
+
+    def _simulate(self, intervals_ns, trim_cint, trim_offset, pairs):
+        self.runs += 1
+        folder = self.folder / f"run{self.runs:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "sar_ctrl.vvp"
+        if not link.exists():
+            link.symlink_to(ROOT / (COSIM + ".vvp"))
+        text = deck(intervals_ns, trim_cint, trim_offset, self.header, self.netlist, self.vdd, self.temp, pairs=pairs)
+        (folder / "run.sp").write_text(text.replace(f'"{ROOT / COSIM}"', '"./sar_ctrl"'))
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=self.minutes * 60)
+        after = os.times()
+        self.cpu_seconds += after.children_user - before.children_user + after.children_system - before.children_system
+        (folder / "run.log").write_text(done.stdout + done.stderr)
+        failed = [line for line in (done.stdout + done.stderr).split("\n")
+                  if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+                  or "Timestep too small" in line]
+        if done.returncode != 0 or failed:
+            raise SimulationError(f"ngspice failed in {folder}: {failed[:2] or done.returncode}")
+        return folder

@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# test_tester.py  Deck and pin reading of the ngspice tester
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from alctac import tester
+from alctac.figures import ReadingError
+
+
+def test_positive_interval_puts_hs_first():
+    (hs, ls), = tester.edge_times([1.2])
+    assert ls - hs == pytest.approx(1.2)
+    (hs, ls), = tester.edge_times([-0.4])
+    assert hs - ls == pytest.approx(0.4)
+
+
+def test_pairs_on_the_period_grid():
+    pairs = tester.edge_times([0.0, -2.4, 2.4])
+    assert [min(pair) for pair in pairs] == pytest.approx([120.0, 370.0, 620.0])
+
+
+def test_deck_sets_trim_bits_and_temperature():
+    text = tester.deck([1.6, -1.6], 19, -3, "h.spice", "n.spice", 1.8, temp=27)
+    assert ".temp 27" in text and ".param vdd=1.8" in text
+    assert text.index('.include "h.spice"') < text.index(".temp 27") < text.index('.include "n.spice"')
+    # 19 = 10011b, -3 = 11101b in five bits
+    for bit, level in enumerate([1, 1, 0, 0, 1]):
+        assert f"vtrim_cint{bit} trim_cint{bit} 0 {{{level} * vdd}}" in text
+    for bit, level in enumerate([1, 0, 1, 1, 1]):
+        assert f"vtrim_offset{bit} trim_offset{bit} 0 {{{level} * vdd}}" in text
+
+
+def test_deck_rejects_trim_out_of_range():
+    with pytest.raises(ValueError):
+        tester.deck([0.0], 32, 0, "h", "n", 1.8)
+    with pytest.raises(ValueError):
+        tester.deck([0.0], 0, 16, "h", "n", 1.8)
+
+
+def write_pins(path, pulses, lost_at=None, vdd=1.8, columns=None):
+    """Pin voltages with a valid pulse at each (time in ns, code)."""
+    time = np.arange(0, 800e-9, 1e-9)
+    levels = np.zeros((len(time), 10))
+    for start, code in pulses:
+        inside = (time >= start * 1e-9) & (time < (start + 20) * 1e-9)
+        for bit in range(8):
+            levels[inside, bit] = vdd * ((code >> bit) & 1)
+        levels[inside, 8] = vdd
+    if lost_at is not None:
+        levels[(time >= lost_at * 1e-9) & (time < (lost_at + 20) * 1e-9), 9] = vdd
+    table = np.column_stack([column for index in range(10) for column in (time, levels[:, index])])
+    if columns:
+        table = table[:, :columns]
+    np.savetxt(path, table)
+    return path
+
+
+def test_codes_read_in_order(tmp_path):
+    path = write_pins(tmp_path / "pins.txt", [(100, 8), (350, 128), (600, 248)])
+    assert tester.read_pins(path, 3) == [8, 128, 248]
+
+
+def test_single_bit_codes_are_not_swapped(tmp_path):
+    path = write_pins(tmp_path / "pins.txt", [(100, 1), (350, 128)])
+    assert tester.read_pins(path, 2) == [1, 128]
+
+
+def test_lost_conversion_fails(tmp_path):
+    path = write_pins(tmp_path / "pins.txt", [(100, 8)], lost_at=350)
+    with pytest.raises(ReadingError, match="lost"):
+        tester.read_pins(path, 2)
+
+
+def test_missing_conversion_fails(tmp_path):
+    path = write_pins(tmp_path / "pins.txt", [(100, 8)])
+    with pytest.raises(ReadingError):
+        tester.read_pins(path, 2)
+
+
+def test_garbled_or_missing_file_fails(tmp_path):
+    with pytest.raises(ReadingError):
+        tester.read_pins(tmp_path / "absent.txt", 1)
+    (tmp_path / "bad.txt").write_text("0 x y\n")
+    with pytest.raises(ReadingError):
+        tester.read_pins(tmp_path / "bad.txt", 1)
+    with pytest.raises(ReadingError):
+        tester.read_pins(write_pins(tmp_path / "short.txt", [(100, 8)], columns=12), 1)
+
+
+def test_events_in_time_order(tmp_path):
+    path = write_pins(tmp_path / "pins.txt", [(100, 130), (600, 90)], lost_at=350)
+    assert tester.read_events(path) == [("valid", 130), ("lost", None), ("valid", 90)]
+
+
+def test_deck_leaves_out_a_missing_edge():
+    text = tester.deck([], 12, 0, "h", "n", 1.8, pairs=[(120.0, None), (370.0, 370.0)])
+    hs = next(line for line in text.split("\n") if line.startswith("vhs"))
+    ls = next(line for line in text.split("\n") if line.startswith("vls"))
+    assert hs.count("120.000000n") == 1 and "370.000000n" in hs
+    assert "120.000000n" not in ls and "370.000000n" in ls
