@@ -89,8 +89,17 @@ def abnormal():
         print(f"simultaneous_offset_lsb = {events[0][1] - 128}")
 
 
+def pins():
+    """Counts of valid and lost pulses written by a deck to pins.txt in its run folder."""
+    from .tester import read_events
+    events = read_events(folder() / "pins.txt")
+    print("codes: " + " ".join(str(code) if kind == "valid" else "lost" for kind, code in events))
+    print(f"valid_count = {sum(kind == 'valid' for kind, _ in events)}")
+    print(f"lost_count = {sum(kind == 'lost' for kind, _ in events)}")
+
+
 def main(argv):
-    commands = {"convert": convert, "trim": trim_bench, "abnormal": abnormal}
+    commands = {"convert": convert, "trim": trim_bench, "abnormal": abnormal, "pins": pins}
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: python3 -m alctac.benches {'|'.join(commands)}", file=sys.stderr)
         return 2

@@ -27,6 +27,9 @@ RESET_NS = 30.0
 CLK_NS = 20.0
 THRESHOLD = 0.5
 CODE_BITS = 8
+TSTEP_NS = 0.1
+TMAX_NS = 0.5
+OPTIONS = ""
 
 
 class SimulationError(RuntimeError):
@@ -66,6 +69,8 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
     if temp is not None:
         lines += [f".temp {temp}", f".param vdd={vdd}"]
     lines += [f'.include "{netlist}"'] + [f'.include "{root / part}"' for part in COMPOSITION]
+    # ngspice lowers the case of sim_args, so the run folder holds a link to the build.
+    lines += ['.model sar_cosim d_cosim simulation="ivlng" sim_args=["./sar_ctrl.vvp"] delay=20p']
     lines += [
         "",
         "* Supplies and references",
@@ -108,7 +113,8 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        f"tran 20p {stop:.3f}n",
+        *([f".option {OPTIONS}"] if OPTIONS else []),
+        f"tran {TSTEP_NS}n {stop:.3f}n 0 {TMAX_NS}n",
         f"linearize {saved}",
         f"wrdata pins.txt {saved}",
         ".endc",
@@ -187,7 +193,7 @@ class NgspiceTester:
         if not link.exists():
             link.symlink_to(ROOT / (COSIM + ".vvp"))
         text = deck(intervals_ns, trim_cint, trim_offset, self.header, self.netlist, self.vdd, self.temp, pairs=pairs)
-        (folder / "run.sp").write_text(text.replace(f'"{ROOT / COSIM}"', '"./sar_ctrl"'))
+        (folder / "run.sp").write_text(text)
         before = os.times()
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=self.minutes * 60)
