@@ -1,31 +1,85 @@
 * loop testbench: differential and common-mode loop gain of the integrator
+* ==============================================================================
+* loop.sp   integrator loop gain between the Gm cell and CDAC
+* ==============================================================================
+
+.include ../circuits/bias.sp
+.include ../circuits/level_shifter.sp
+.include ../circuits/gm_cell.sp
 .include ../circuits/ota.sp
 .include ../circuits/cmfb.sp
 .include ../circuits/trim_bank.sp
+.include ../circuits/cdac.sp
+.include ../circuits/comparator.sp
 
 * ------------------------------------------------------------------------------
-* Supplies, references and bias
+* Supplies and references
 * ------------------------------------------------------------------------------
-vvdd   vdd    0 {vdd}
-vvg    vg_src 0 1.1
-rvg    vg_src v_vg 1k
-vvcm   cm_src 0 0.9
-rvcm   cm_src v_cm 2k
-iota   vdd i_ota  {2*ibias}
-rota   vdd i_ota  1meg
-icmfb  vdd i_cmfb {ibias}
-rcmfb  vdd i_cmfb 1meg
+vvdd    vdd       0         {vdd}
+vvref   vref_src  0         {vref}
+rvref   vref_src  vref      20
+iibias  vdd       ibias_src {ibias}
+ribias  ibias_src ibias     1k
+
+* vref decoupling, 20.5 pF
+xdec1  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec2  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec3  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec4  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec5  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * ------------------------------------------------------------------------------
 * State levels through kit buffers
 * ------------------------------------------------------------------------------
 vrst   rst_src  0 0
 rrst   rst_src  rst_in 50
-xbrst  rst_in   0 0 vdd vdd rst_int sky130_fd_sc_hd__buf_2
+xbrst  rst_in   0 0 vdd vdd rst_int  sky130_fd_sc_hd__buf_2
 vxfer  xfer_src 0 0
 rxfer  xfer_src xfer_in 50
-xbxf   xfer_in  0 0 vdd vdd xfer   sky130_fd_sc_hd__buf_2
-xixf   xfer     0 0 vdd vdd xfer_b sky130_fd_sc_hd__inv_2
+xbxf   xfer_in  0 0 vdd vdd transfer sky130_fd_sc_hd__buf_2
+
+* The ac runs take the dc values, preset low and both sides stepped. The
+* pwl is only for the opening .tran, which finds the stepped gate levels.
+vpreset   preset_src   0 dc 0     pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vstep_hs  step_hs_src  0 dc {vdd} pwl(0 0 3n 0 3.05n {vdd})
+vstep_ls  step_ls_src  0 dc {vdd} pwl(0 0 3n 0 3.05n {vdd})
+rpreset   preset_src   preset_in   50
+rstep_hs  step_hs_src  step_hs_in  50
+rstep_ls  step_ls_src  step_ls_in  50
+xbpreset  preset_in    0 0 vdd vdd preset   sky130_fd_sc_hd__buf_2
+xbstep_hs step_hs_in   0 0 vdd vdd step_hs  sky130_fd_sc_hd__buf_2
+xbstep_ls step_ls_in   0 0 vdd vdd step_ls  sky130_fd_sc_hd__buf_2
+
+* Gm cell on, CDAC word at sampling 1000 0000, offset 1 0000
+vlevel_high level_high 0 {vdd}
+vlevel_low  level_low  0 0
+rstop   level_low  stop 50
+rdac7   level_high dac7 50
+rdac6   level_low  dac6 50
+rdac5   level_low  dac5 50
+rdac4   level_low  dac4 50
+rdac3   level_low  dac3 50
+rdac2   level_low  dac2 50
+rdac1   level_low  dac1 50
+rdac0   level_low  dac0 50
+roff4   level_high off4 50
+roff3   level_low  off3 50
+roff2   level_low  off2 50
+roff1   level_low  off1 50
+roff0   level_low  off0 50
+
+* comparator clock high, strobe disabled
+vclk     clk_src 0 {vdd}
+rclk     clk_src clk_in 50
+xclk     clk_in  0 0 vdd vdd clk_i  sky130_fd_sc_hd__clkbuf_2
+rstrobe  level_low strobe_en 50
+
+* ------------------------------------------------------------------------------
+* Front end, wired as in alctac.sp
+* ------------------------------------------------------------------------------
+xbias   vdd 0 ibias v_init v_vg v_cm vbn_gm i_ota i_cmfb  bias
+xshift  vdd 0 vref v_init preset step_hs step_ls gate_hs gate_ls  level_shifter
+xgm     vdd 0 gate_hs gate_ls vgn vgp v_vg stop vbn_gm  gm_cell
 
 * ------------------------------------------------------------------------------
 * Integrator as composed in integrator.sp, opened for the probes
@@ -50,28 +104,42 @@ vprc   cmc_b cmc   dc 0 ac 0
 iprc   0     cmc   dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Gm cell output and CDAC stand-ins
+* CDAC and comparator, wired as in alctac.sp
 * ------------------------------------------------------------------------------
-xcgmp  vgp 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ Gm output, 50 fF
-xcgmn  vgn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ Gm output, 50 fF
-rgmp   vgp vg_src 500k
-rgmn   vgn vg_src 500k
+xcdac   vdd 0 vref outp outn transfer dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++       off4 off3 off2 off1 off0 topp topn  cdac
+xcmp    vdd 0 topp topn clk_i strobe_en comp_p comp_n  comparator
 
-xmtpn  outp xfer   cdacp 0   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtpp  outp xfer_b cdacp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xmtnn  outn xfer   cdacn 0   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtnp  outn xfer_b cdacn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xcdp   cdacp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF
-xcdn   cdacn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF
-rcdp   cdacp cm_src 1g
-rcdn   cdacn cm_src 1g
+* macro wire estimates
+cw_gate_hs gate_hs 0  5f   $ wire estimate
+cw_gate_ls gate_ls 0  5f   $ wire estimate
+cw_vgp     vgp     0  10f  $ wire estimate
+cw_vgn     vgn     0  10f  $ wire estimate
+cw_outp    outp    0  20f  $ wire estimate
+cw_outn    outn    0  20f  $ wire estimate
+cw_topp    topp    0  5f   $ wire estimate
+cw_topn    topn    0  5f   $ wire estimate
 
-* Outside reset the outputs and the CMFB sense node have no dc path, so 1 H
-* chokes hold the operating point that the reset leaves (the sense node is
-* reached by its flattened name). They are open above 1 MHz.
-lchp   outp        cm_src 1
-lchn   outn        cm_src 1
-lchs   xcmfb.sense v_cm   1
+* ------------------------------------------------------------------------------
+* Operating-point chokes
+* ------------------------------------------------------------------------------
+* Outside reset, preset and transfer these nodes have no dc path, so 1 H
+* chokes hold the levels that the reset, the preset and the step leave
+* (inner nodes by their flattened names). They are open above 1 MHz.
+* vhold_hs and vhold_ls are set to the stepped gate levels by the .tran.
+lchp    outp          v_cm     1
+lchn    outn          v_cm     1
+lchs    xcmfb.sense   v_cm     1
+lchvp   vgp           v_vg     1
+lchvn   vgn           v_vg     1
+lchtp   topp          v_cm     1
+lchtn   topn          v_cm     1
+lchbp   xcdac.bridgep vref     1
+lchbn   xcdac.bridgen vref     1
+vhold_hs hold_hs      v_init   dc 0
+vhold_ls hold_ls      v_init   dc 0
+lchghs  gate_hs       hold_hs  1
+lchgls  gate_ls       hold_ls  1
 
 * ------------------------------------------------------------------------------
 * Loop gain by double injection
@@ -84,9 +152,17 @@ lchs   xcmfb.sense v_cm   1
 * 0 dB, and a crossing that is missing or can not be measured gives -999.
 .control
 set num_threads=1
-op
-let vddop = v(vdd)
+
+* level-shifter outputs after the preset release and both steps
+tran 5p 8n
+let vddop = v(vdd)[0]
 set vdd_level = "$&vddop"
+let shift_hs = v(gate_hs) - v(v_init)
+let shift_ls = v(gate_ls) - v(v_init)
+meas tran hold_hs find shift_hs at=7.9n
+meas tran hold_ls find shift_ls at=7.9n
+alter vhold_hs dc=$&hold_hs
+alter vhold_ls dc=$&hold_ls
 
 * differential, integrating
 alter vrst dc=0

@@ -70,3 +70,20 @@ def test_missing_values_fail():
         figures.worst([])
     with pytest.raises(figures.ReadingError):
         figures.zero_error_lsb("128", 0)
+
+
+def test_convert_log_is_read():
+    from alctac import plots
+    text = """conversions at tt:
+  interval  0.000 ns  code 128
+  interval -2.400 ns  code   8  error +0.00 LSB
+  interval +2.400 ns  code 246  error -2.00 LSB
+"""
+    points = plots.read_log(text)
+    assert points == [(0.0, 128, None), (-2.4, 8, 0.0), (2.4, 246, -2.0)]
+
+
+def test_convert_log_without_conversions_fails():
+    from alctac import plots
+    with pytest.raises(figures.ReadingError):
+        plots.read_log("ngspice: 5 runs\ninterval garbled\n")
