@@ -40,6 +40,9 @@ def report_time(testers, conversions):
     seconds = sum(tester.cpu_seconds for tester in testers)
     runs = sum(tester.runs for tester in testers)
     print(f"ngspice: {runs} runs, {conversions} conversions, {seconds:.1f} CPU s, {seconds / conversions:.1f} CPU s per conversion")
+    reversals = [step for tester in testers for step in tester.reversals]
+    if reversals:
+        print(f"note: the d_cosim shim reported {len(reversals)} time reversals of at most {max(reversals) * 1e12:.2f} ps")
 
 
 def convert():

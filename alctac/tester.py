@@ -9,6 +9,7 @@ Each call to convert runs one transient with one conversion per interval, at
 
 import os
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -32,8 +33,32 @@ TMAX_NS = 0.5
 OPTIONS = ""
 
 
+# The Icarus shim of d_cosim reports a backtrack of ngspice behind the
+# Verilog time as an error, then waits for ngspice to catch up. A few ps are
+# far below the 20 ps bridge delays and the 20 ns clock, so up to 10 ps is
+# counted and reported, and anything larger fails the run.
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
+REVERSAL_LIMIT_S = 10e-12
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, so there are no codes."""
+
+
+def log_errors(text):
+    """(lines that void a run, time reversals in seconds that do not)."""
+    failed, reversals = [], []
+    for line in text.split("\n"):
+        match = REVERSAL.search(line)
+        if match:
+            step = float(match[1]) - float(match[2])
+            if 0 <= step <= REVERSAL_LIMIT_S:
+                reversals.append(step)
+                continue
+            failed.append(line.strip())
+        elif line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line:
+            failed.append(line.strip())
+    return failed, reversals
 
 
 def edge_times(intervals_ns):
@@ -175,6 +200,7 @@ class NgspiceTester:
         self.minutes = minutes
         self.runs = 0
         self.cpu_seconds = 0.0
+        self.reversals = []
 
     def convert(self, intervals_ns, trim_cint, trim_offset):
         folder = self._simulate(list(intervals_ns), trim_cint, trim_offset, None)
@@ -200,9 +226,8 @@ class NgspiceTester:
         after = os.times()
         self.cpu_seconds += after.children_user - before.children_user + after.children_system - before.children_system
         (folder / "run.log").write_text(done.stdout + done.stderr)
-        failed = [line for line in (done.stdout + done.stderr).split("\n")
-                  if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-                  or "Timestep too small" in line]
+        failed, reversals = log_errors(done.stdout + done.stderr)
+        self.reversals += reversals
         if done.returncode != 0 or failed:
             raise SimulationError(f"ngspice failed in {folder}: {failed[:2] or done.returncode}")
         return folder

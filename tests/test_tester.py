@@ -99,3 +99,22 @@ def test_deck_leaves_out_a_missing_edge():
     ls = next(line for line in text.split("\n") if line.startswith("vls"))
     assert hs.count("120.000000n") == 1 and "370.000000n" in hs
     assert "120.000000n" not in ls and "370.000000n" in ls
+
+
+def test_small_shim_reversal_is_counted_not_failed():
+    text = "x\nError: time reversal (9.67139e-07->9.671379002e-07) in Icarus Shim VPI!\ny\n"
+    failed, reversals = tester.log_errors(text)
+    assert failed == []
+    assert reversals == [pytest.approx(1.0998e-12, rel=1e-3)]
+
+
+def test_large_or_forward_shim_reversal_fails():
+    large = "Error: time reversal (9.67139e-07->9.67089e-07) in Icarus Shim VPI!"
+    backwards = "Error: time reversal (9.67000e-07->9.67139e-07) in Icarus Shim VPI!"
+    assert tester.log_errors(large)[0] == [large]
+    assert tester.log_errors(backwards)[0] == [backwards]
+
+
+def test_other_errors_fail():
+    failed, _ = tester.log_errors("Error: unknown subckt: x1\nTimestep too small; time = 1e-9\nok\n")
+    assert len(failed) == 2
