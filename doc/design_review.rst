@@ -148,8 +148,11 @@ was reported.
        1 % current mismatch walks the outputs by 0.35 V.
      - high
      - The reset switches tie both outputs to the buffered v_cm as well as
-       shorting them.
-     - loop (reset state)
+       shorting them. With mismatch this is not enough yet: the OTA's
+       common-mode current error still flows through the switches, and one
+       of three samples at tt ends 43.7 mV off v_cm.
+     - idle (output common mode after 10 us of reset, three samples at each
+       corner, held to 25 mV); missed, and listed in signoff/pending
    * - 2
      - The noise bench reads .noise in the integrating state only, where the
        preset switches are off, so their kT/C noise is missed.
