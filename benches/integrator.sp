@@ -3,6 +3,8 @@
 .include ../circuits/cmfb.sp
 .include ../circuits/trim_bank.sp
 .include ../circuits/integrator.sp
+.include ../circuits/cdac.sp
+.include ../circuits/comparator.sp
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -20,14 +22,13 @@ rcmfb  vdd i_cmfb 1meg
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* Reset opens at 20 ns and the CDAC load is connected at 24 ns.
+* Reset opens at 20 ns and the CDAC is connected at 24 ns.
 vrst   rst_src  0 pulse({vdd} 0 20n 50p 50p 1u 2u)
 rrst   rst_src  rst_in 50
 xbrst  rst_in   0 0 vdd vdd rst_int sky130_fd_sc_hd__buf_2
 vxfer  xfer_src 0 pulse(0 {vdd} 24n 50p 50p 1u 2u)
 rxfer  xfer_src xfer_in 50
 xbxf   xfer_in  0 0 vdd vdd xfer   sky130_fd_sc_hd__buf_2
-xixf   xfer     0 0 vdd vdd xfer_b sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * Signal current
@@ -46,16 +47,18 @@ xcgmn  vgn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ Gm output, 50 fF
 xint   vdd 0 vgp vgn outp outn v_vg v_cm rst_int 0 0 vdd vdd 0 i_ota i_cmfb integrator
 
 * ------------------------------------------------------------------------------
-* CDAC stand-in behind the transfer switches
+* CDAC at its sampling pattern, comparator idle
 * ------------------------------------------------------------------------------
-xmtpn  outp xfer   cdacp 0   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtpp  outp xfer_b cdacp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xmtnn  outn xfer   cdacn 0   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtnp  outn xfer_b cdacn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xcdp   cdacp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF
-xcdn   cdacn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF
-rcdp   cdacp cm_src 1g
-rcdn   cdacn cm_src 1g
+vvref  vref_src 0 {vref}
+rvref  vref_src vref 20
+vhigh  high_src 0 {vdd}
+rd7    high_src d7 50
+ro4    high_src o4 50
+vlow   low_src 0 0
+rlow   low_src dlow 50
+xcdac  vdd 0 vref outp outn xfer d7 dlow dlow dlow dlow dlow dlow dlow
++      o4 dlow dlow dlow dlow topp topn  cdac
+xcmp   vdd 0 topp topn dlow dlow comp_p comp_n  comparator
 
 * ------------------------------------------------------------------------------
 * Run and figures
