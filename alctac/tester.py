@@ -30,7 +30,6 @@ THRESHOLD = 0.5
 CODE_BITS = 8
 TSTEP_NS = 0.1
 TMAX_NS = 0.5
-OPTIONS = ""
 
 
 # The Icarus shim of d_cosim reports a backtrack of ngspice behind the
@@ -56,7 +55,8 @@ def log_errors(text):
                 reversals.append(step)
                 continue
             failed.append(line.strip())
-        elif line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line:
+        elif (line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+              or "Timestep too small" in line or "mismatched XSPICE/co-simulator" in line):
             failed.append(line.strip())
     return failed, reversals
 
@@ -116,11 +116,11 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
         f"vls      ls_src 0 {pwl([ls for _, ls in pairs if ls is not None], '{vdd}')}",
         "rls      ls_src ls_edge 50",
         "",
-        "* Static trim inputs",
+        "* Static trim inputs through 50 ohm",
     ]
     for name, value in (("trim_cint", trim_cint), ("trim_offset", trim_offset & 31)):
         for bit, level in enumerate(bits(value, 5)):
-            lines.append(f"v{name}{bit} {name}{bit} 0 {{{level} * vdd}}")
+            lines += [f"v{name}{bit} {name}{bit}_src 0 {{{level} * vdd}}", f"r{name}{bit} {name}{bit}_src {name}{bit} 50"]
     pins = " ".join([f"trim_cint{bit}" for bit in range(5)] + [f"trim_offset{bit}" for bit in range(5)])
     outputs = " ".join([f"code{bit}" for bit in range(CODE_BITS)] + ["valid", "lost"])
     lines += [
@@ -138,7 +138,6 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        *([f".option {OPTIONS}"] if OPTIONS else []),
         f"tran {TSTEP_NS}n {stop:.3f}n 0 {TMAX_NS}n",
         f"linearize {saved}",
         f"wrdata pins.txt {saved}",

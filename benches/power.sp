@@ -50,12 +50,14 @@ rls      ls_src ls_edge 50
 * ------------------------------------------------------------------------------
 * Nominal trim: trim_cint 12, trim_offset 0
 * ------------------------------------------------------------------------------
-vtc0 tc0 0 0
-vtc1 tc1 0 0
-vtc2 tc2 0 {vdd}
-vtc3 tc3 0 {vdd}
-vtc4 tc4 0 0
-vto  to  0 0
+vhigh high_src 0 {vdd}
+vlow  low_src  0 0
+rtc0  low_src  tc0 50
+rtc1  low_src  tc1 50
+rtc2  high_src tc2 50
+rtc3  high_src tc3 50
+rtc4  low_src  tc4 50
+rto   low_src  to  50
 
 * ------------------------------------------------------------------------------
 * Macro and output loads

@@ -13,11 +13,16 @@ rhs   hs_src hs_edge 50
 rls   ls_src ls_edge 50
 varm  arm_src 0 pwl(0 0 5n 0 5.05n {vdd} 60n {vdd} 60.05n 0 80n 0 80.05n {vdd})
 rarm  arm_src arm 50
-vt0   t0 0 {vdd * (code - 2 * floor(code / 2))}
-vt1   t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vt2   t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vt3   t3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vt4   t4 0 {vdd * floor(code / 16)}
+vt0   t0_src 0 {vdd * (code - 2 * floor(code / 2))}
+rt0   t0_src t0 50
+vt1   t1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+rt1   t1_src t1 50
+vt2   t2_src 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+rt2   t2_src t2 50
+vt3   t3_src 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+rt3   t3_src t3 50
+vt4   t4_src 0 {vdd * floor(code / 16)}
+rt4   t4_src t4 50
 
 xdut  vdd 0 hs_edge ls_edge arm t0 t1 t2 t3 t4 preset step_hs step_ls
 + rst_int stop win_done cap_hs cap_ls timing

@@ -26,9 +26,9 @@ def test_deck_sets_trim_bits_and_temperature():
     assert text.index('.include "h.spice"') < text.index(".temp 27") < text.index('.include "n.spice"')
     # 19 = 10011b, -3 = 11101b in five bits
     for bit, level in enumerate([1, 1, 0, 0, 1]):
-        assert f"vtrim_cint{bit} trim_cint{bit} 0 {{{level} * vdd}}" in text
+        assert f"vtrim_cint{bit} trim_cint{bit}_src 0 {{{level} * vdd}}" in text
     for bit, level in enumerate([1, 0, 1, 1, 1]):
-        assert f"vtrim_offset{bit} trim_offset{bit} 0 {{{level} * vdd}}" in text
+        assert f"vtrim_offset{bit} trim_offset{bit}_src 0 {{{level} * vdd}}" in text
 
 
 def test_deck_rejects_trim_out_of_range():
@@ -118,3 +118,8 @@ def test_large_or_forward_shim_reversal_fails():
 def test_other_errors_fail():
     failed, _ = tester.log_errors("Error: unknown subckt: x1\nTimestep too small; time = 1e-9\nok\n")
     assert len(failed) == 2
+
+
+def test_unloaded_logic_fails():
+    line = "Instance: asar   Message: Warning: mismatched XSPICE/co-simulator input counts: 11/0."
+    assert tester.log_errors(line)[0] == [line.strip()]
