@@ -149,8 +149,8 @@ was reported.
      - high
      - The reset switches tie both outputs to the buffered v_cm as well as
        shorting them. With mismatch this is not enough yet: the OTA's
-       common-mode current error still flows through the switches, and one
-       of three samples at tt ends 43.7 mV off v_cm.
+       common-mode current error still flows through the switches, and the
+       worst of twelve samples ends 106.8 mV off v_cm at slow_cold.
      - idle (output common mode after 10 us of reset, three samples at each
        corner, held to 25 mV); missed, and listed in signoff/pending
    * - 2
