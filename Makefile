@@ -12,7 +12,8 @@ COSIM    := build/rtl/sar_ctrl.vvp
 # Main job: trim the simulated die at 27 C, convert nine intervals at tt
 # ------------------------------------------------------------------------------
 run: setup rtl
-	signoff sim signoff/alctac.toml convert --corner tt
+	signoff sim signoff/alctac.toml convert --corner tt --out build/run
+	@cat build/run/spec/convert/tt/command.log
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import figures, trim
+from . import LSB_PS, figures, trim
 from .tester import NgspiceTester
 
 TRIM_TEMP = 27
@@ -56,8 +56,7 @@ def convert():
     print(f"  interval  0.000 ns  code {zero:3d}")
     for interval, code, error in zip(NINE_NS, nine, errors):
         print(f"  interval {interval:+.3f} ns  code {code:3d}  error {error:+.2f} LSB")
-    trim_conversions = sum(2 for _ in result.readings)
-    report_time([trim_tester, tester], trim_conversions + len(intervals))
+    report_time([trim_tester, tester], 2 * len(result.readings) + len(intervals))
     print(f"line_error_lsb = {figures.line_error_lsb(NINE_NS, nine, result.offset_word):.4f}")
     print(f"fit_residual_lsb = {figures.fit_residual_lsb(NINE_NS, nine):.4f}")
     print(f"lsb_error_pct = {figures.lsb_error_pct(NINE_NS, nine):.4f}")
@@ -67,7 +66,7 @@ def convert():
 def trim_bench():
     result, tester = trim_die()
     report_time([tester], 2 * len(result.readings))
-    print(f"lsb_error_pct = {(result.trimmed_lsb_ps / 20.0 - 1) * 100:.4f}")
+    print(f"lsb_error_pct = {(result.trimmed_lsb_ps / LSB_PS - 1) * 100:.4f}")
     print(f"pretrim_lsb_ps = {result.pretrim_lsb_ps:.4f}")
 
 

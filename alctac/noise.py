@@ -16,6 +16,7 @@ import sys
 import numpy as np
 
 from . import LSB_PS
+from .figures import ReadingError
 
 LSB_VOLTS = 6.25e-3
 INJECTED_AMPS = 2.0
@@ -37,10 +38,6 @@ COMPARATOR_FILE = "noise_comparator.txt"
 TRAN_FILE = "noise_tran.txt"
 AC_FILE = "ac_virtual_ground.txt"
 TRAN_NAMES = ("window_s", "level_shift_v", "comparator_integration_s")
-
-
-class ReadingError(ValueError):
-    """A file of the noise bench is missing, garbled or out of range."""
 
 
 # ------------------------------------------------------------------------------
