@@ -13,8 +13,8 @@ import sys
 
 import numpy as np
 
-from . import LSB_PS, figures, trim
-from .tester import NgspiceTester
+from . import LSB_PS, ZERO_CODE, figures, trim
+from .tester import FIRST_EDGE_NS, PERIOD_NS, NgspiceTester, read_events
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -75,7 +75,6 @@ NOMINAL_CINT = 12
 
 def abnormal():
     """Simultaneous edges, a lone hs edge, a lone ls edge and a normal pair, at 4 MS/s."""
-    from .tester import FIRST_EDGE_NS, PERIOD_NS
     starts = [FIRST_EDGE_NS + index * PERIOD_NS for index in range(4)]
     pairs = [(starts[0], starts[0]), (starts[1], None), (None, starts[2]), (starts[3], starts[3] + 1.0)]
     tester = NgspiceTester(folder() / "abnormal")
@@ -83,21 +82,25 @@ def abnormal():
     for (hs, ls), event in zip(pairs + [(None, None)] * len(events), events):
         print(f"  hs {hs if hs is None else f'{hs:.1f} ns'}, ls {ls if ls is None else f'{ls:.1f} ns'}: {event[0]} {event[1] if event[1] is not None else ''}")
     report_time([tester], len(pairs))
+    kinds = print_counts(events)
+    print(f"order_errors = {sum(a != b for a, b in zip(kinds, ['valid', 'lost', 'lost', 'valid'])) + abs(len(kinds) - 4)}")
+    if events and events[0][0] == "valid":
+        print(f"simultaneous_offset_lsb = {events[0][1] - ZERO_CODE}")
+
+
+def print_counts(events):
+    """Prints the valid and lost counts of the events and returns their kinds in order."""
     kinds = [kind for kind, _ in events]
     print(f"valid_count = {kinds.count('valid')}")
     print(f"lost_count = {kinds.count('lost')}")
-    print(f"order_errors = {sum(a != b for a, b in zip(kinds, ['valid', 'lost', 'lost', 'valid'])) + abs(len(kinds) - 4)}")
-    if events and events[0][0] == "valid":
-        print(f"simultaneous_offset_lsb = {events[0][1] - 128}")
+    return kinds
 
 
 def pins():
     """Counts of valid and lost pulses written by a deck to pins.txt in its run folder."""
-    from .tester import read_events
     events = read_events(folder() / "pins.txt")
     print("codes: " + " ".join(str(code) if kind == "valid" else "lost" for kind, code in events))
-    print(f"valid_count = {sum(kind == 'valid' for kind, _ in events)}")
-    print(f"lost_count = {sum(kind == 'lost' for kind, _ in events)}")
+    print_counts(events)
 
 
 def main(argv):
