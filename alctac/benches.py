@@ -13,8 +13,9 @@ import sys
 
 import numpy as np
 
-from . import LSB_PS, ZERO_CODE, figures, trim
-from .tester import FIRST_EDGE_NS, PERIOD_NS, NgspiceTester, read_events
+from . import LSB_PS, ZERO_CODE, figures, logic_power, trim
+from .figures import ReadingError
+from .tester import FIRST_EDGE_NS, HELD_AFTER_NS, PERIOD_NS, ROOT, TMAX_NS, NgspiceTester, read_events
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -64,10 +65,15 @@ def convert():
 
 
 def trim_bench():
-    result, tester = trim_die()
-    report_time([tester], 2 * len(result.readings))
+    """The trim at 27 C, then a zero interval at the corner with the trim and offset word held."""
+    result, trim_tester = trim_die()
+    tester = NgspiceTester(folder() / "zero")
+    zero = tester.convert([0.0], result.trim_cint, result.trim_offset)[0]
+    print(f"zero interval at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: code {zero:3d}")
+    report_time([trim_tester, tester], 2 * len(result.readings) + 1)
     print(f"lsb_error_pct = {(result.trimmed_lsb_ps / LSB_PS - 1) * 100:.4f}")
     print(f"pretrim_lsb_ps = {result.pretrim_lsb_ps:.4f}")
+    print(f"zero_error_lsb = {figures.zero_error_lsb(zero, result.offset_word):.4f}")
 
 
 NOMINAL_CINT = 12
@@ -103,8 +109,57 @@ def pins():
     print_counts(events)
 
 
+def power():
+    """The power deck's pins, and its analog power with the logic's estimate added."""
+    pins()
+    analog = read_named(folder() / "power.txt", "analog_power_mw")
+    flops = logic_power.synthesise([ROOT / "rtl" / "sar_ctrl.sv"], "sar_ctrl")
+    logic = logic_power.power_mw(flops)
+    print(f"sar_ctrl: {flops} flip-flops, estimated {logic:.3f} mW at {logic_power.CLOCK_HZ / 1e6:g} MHz")
+    print(f"logic_power_mw = {logic:.4f}")
+    print(f"power_mw = {analog + logic:.4f}")
+
+
+def read_named(path, name):
+    """The number after name on a line of its own in a file that a deck wrote."""
+    try:
+        lines = pathlib.Path(path).read_text().split("\n")
+    except OSError as error:
+        raise ReadingError(f"cannot read {path}: {error}") from None
+    values = [line.split()[1:] for line in lines if line.split()[:1] == [name]]
+    if len(values) != 1 or len(values[0]) != 1:
+        raise ReadingError(f"{path} must hold one line '{name} NUMBER'")
+    try:
+        value = float(values[0][0])
+    except ValueError:
+        raise ReadingError(f"{path}: {name} is not a number: {values[0][0]}") from None
+    if not np.isfinite(value):
+        raise ReadingError(f"{path}: {name} is not finite")
+    return value
+
+
+FINE_TMAX_NS = 0.02
+FINE_OPTIONS = "reltol=1e-4"
+
+
+def converge():
+    """Nine intervals at the nominal trim, at the CI settings and at a 20 ps step with reltol 1e-4."""
+    tester = NgspiceTester(folder() / "converge")
+    codes, held = tester.held(NINE_NS, NOMINAL_CINT, 0)
+    fine_codes, fine_held = tester.held(NINE_NS, NOMINAL_CINT, 0, tmax_ns=FINE_TMAX_NS, options=FINE_OPTIONS)
+    differences = figures.held_difference_lsb(NINE_NS, held, fine_held)
+    print(f"held outp - outn {HELD_AFTER_NS:g} ns after the first edge, trim_cint {NOMINAL_CINT}, "
+          f"CI settings (maximum step {TMAX_NS} ns) against {FINE_TMAX_NS} ns and {FINE_OPTIONS}:")
+    for interval, code, fine_code, coarse, accurate, difference in zip(NINE_NS, codes, fine_codes, held, fine_held, differences):
+        print(f"  interval {interval:+.3f} ns  codes {code:3d} {fine_code:3d}  held {coarse * 1e3:+9.3f} mV {accurate * 1e3:+9.3f} mV"
+              f"  difference {difference:+.3f} LSB")
+    report_time([tester], 2 * len(NINE_NS))
+    print(f"converge_max_lsb = {max(abs(value) for value in differences):.4f}")
+
+
 def main(argv):
-    commands = {"convert": convert, "trim": trim_bench, "abnormal": abnormal, "pins": pins}
+    commands = {"convert": convert, "trim": trim_bench, "abnormal": abnormal, "pins": pins, "power": power,
+                "converge": converge}
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: python3 -m alctac.benches {'|'.join(commands)}", file=sys.stderr)
         return 2

@@ -75,6 +75,24 @@ def zero_error_lsb(code, offset_word):
     return float(code - offset_word - ZERO_CODE)
 
 
+def held_difference_lsb(intervals_ns, reference, other):
+    """Difference other - reference of held outputs, in LSB of the reference's own line.
+
+    The LSB in volts is the slope of the reference against the interval times 20 ps.
+    """
+    intervals = np.asarray(intervals_ns, dtype=float)
+    first, second = np.asarray(reference, dtype=float), np.asarray(other, dtype=float)
+    if not (intervals.shape == first.shape == second.shape) or len(intervals) < 2 or len(set(intervals.tolist())) < 2:
+        raise ReadingError(f"need matching lists of two or more intervals and held outputs, got {len(intervals)}, {len(first)} and {len(second)}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ReadingError("a held output is not a number")
+    slope, _ = np.polyfit(intervals, first, 1)
+    volts_per_lsb = slope * LSB_PS / 1000.0
+    if volts_per_lsb <= 0:
+        raise ReadingError(f"the held output falls as the interval grows ({slope:.4g} V per ns)")
+    return list((second - first) / volts_per_lsb)
+
+
 def worst(values):
     """The value farthest from zero, keeping its sign."""
     values = list(values)

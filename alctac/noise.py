@@ -15,7 +15,6 @@ import sys
 
 import numpy as np
 
-from . import LSB_PS
 from .figures import ReadingError
 
 LSB_VOLTS = 6.25e-3
@@ -37,7 +36,7 @@ SPECTRA = {
 COMPARATOR_FILE = "noise_comparator.txt"
 TRAN_FILE = "noise_tran.txt"
 AC_FILE = "ac_virtual_ground.txt"
-TRAN_NAMES = ("window_s", "level_shift_v", "comparator_integration_s")
+TRAN_NAMES = ("window_s", "level_shift_v", "lsb_s", "comparator_integration_s")
 
 
 # ------------------------------------------------------------------------------
@@ -87,6 +86,21 @@ def windowed_noise(freq, psd, window):
         raise ReadingError(f"the window must be positive, got {window}")
     grid, dense = _dense(freq, psd, window)
     return float(np.trapezoid(dense * 4.0 * np.sin(np.pi * grid * window) ** 2, grid))
+
+
+def accumulating_part(freq, psd):
+    """The part of an integrator's output spectrum that grows over the window.
+
+    Integrated current noise falls as 1/f^2 at the output, and the OTA's own
+    output noise lies flat above it. Up to the frequency where f^2 S(f) is
+    least, the spectrum is kept, and above it the 1/f^2 line through that
+    point is. The flat part is the noise that the reset and the sampling
+    hold, so it is not counted again here.
+    """
+    freq, psd = _check_spectrum(freq, psd)
+    corner = int(np.argmin(freq**2 * psd))
+    line = psd[corner] * (freq[corner] / freq) ** 2
+    return freq, np.where(freq > freq[corner], np.minimum(psd, line), psd)
 
 
 def averaged_noise(freq, psd, window):
@@ -141,11 +155,11 @@ def output_lsb(variance):
     return float(np.sqrt(variance)) / LSB_VOLTS
 
 
-def input_offset_lsb(variance, step, window):
-    """A Gm input offset held for the whole window, in LSB: sigma / Va * T / 20 ps."""
-    if not step > 0 or not window > 0:
-        raise ReadingError(f"need a positive step and window, got {step} V and {window} s")
-    return float(np.sqrt(variance)) / step * window / (LSB_PS * 1e-12)
+def input_offset_lsb(variance, step, window, lsb):
+    """A Gm input offset held for the whole window, in LSB: sigma / Va * T / t_lsb."""
+    if not step > 0 or not window > 0 or not lsb > 0:
+        raise ReadingError(f"need a positive step, window and LSB, got {step} V, {window} s and {lsb} s")
+    return float(np.sqrt(variance)) / step * window / lsb
 
 
 def comparator_lsb(freq, current_psd, gm, window):
@@ -242,13 +256,14 @@ def figures(folder):
     window, step = tran["window_s"], tran["level_shift_v"]
     cint, cparasitic, _ = virtual_ground_capacitance(*read_virtual_ground(folder / AC_FILE))
 
-    integrating = {state: output_lsb(windowed_noise(*spectra[f"integrating_{state}"], window)) for state in ("rest", "stepped")}
+    integrating = {state: output_lsb(windowed_noise(*accumulating_part(*spectra[f"integrating_{state}"]), window))
+                   for state in ("rest", "stepped")}
     worse = max(integrating, key=integrating.get)
     reset = reset_charge_variance(*(total_noise(*spectra[name]) for name in ("reset_output", "reset_virtual_ground", "reset_sum")),
                                   (cint + cparasitic) / cint)
     parts = {
         "noise_integrating_lsb": integrating[worse],
-        "noise_preset_lsb": input_offset_lsb(total_noise(*spectra["preset"]), step, window),
+        "noise_preset_lsb": input_offset_lsb(total_noise(*spectra["preset"]), step, window, tran["lsb_s"]),
         "noise_reset_lsb": output_lsb(reset),
         "noise_sampling_lsb": output_lsb(total_noise(*spectra["sampling"])),
         "noise_comparator_lsb": comparator_lsb(*comparator, tran["comparator_integration_s"]),

@@ -83,14 +83,22 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, root=ROOT, pairs=None):
-    """The text of one conversion run. pairs, if given, holds (hs, ls) rise times in ns, None for no edge."""
+HELD_NODES = ("xdut.outp", "xdut.outn")
+HELD_AFTER_NS = 30.0
+
+
+def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, root=ROOT, pairs=None,
+         tmax_ns=TMAX_NS, options=None, held=False):
+    """The text of one conversion run. pairs, if given, holds (hs, ls) rise times in ns, None for no edge.
+
+    options adds a .options line, and held also writes the integrator outputs to held.txt.
+    """
     if not 0 <= trim_cint <= 31 or not -16 <= trim_offset <= 15:
         raise ValueError(f"trim_cint {trim_cint} or trim_offset {trim_offset} out of range")
     pairs = pairs if pairs is not None else edge_times(intervals_ns)
     last = max(time for pair in pairs for time in pair if time is not None)
     stop = last + PERIOD_NS + 20.0
-    lines = ["* alctac conversions", f'.include "{header}"']
+    lines = ["* alctac conversions", f'.include "{header}"'] + ([f".options {options}"] if options else [])
     if temp is not None:
         lines += [f".temp {temp}", f".param vdd={vdd}"]
     lines += [f'.include "{netlist}"'] + [f'.include "{root / part}"' for part in COMPOSITION]
@@ -133,14 +141,16 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
     for index, node in enumerate(outputs.split()):
         lines.append(f"xload{index} {node} 0 0 vdd vdd load{index} sky130_fd_sc_hd__inv_1")
     saved = " ".join(f"v({node})" for node in outputs.split())
+    probes = " ".join(f"v({node})" for node in HELD_NODES) if held else ""
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        f"save {saved}",
-        f"tran {TSTEP_NS}n {stop:.3f}n 0 {TMAX_NS}n",
-        f"linearize {saved}",
+        f"save {saved} {probes}".rstrip(),
+        f"tran {TSTEP_NS}n {stop:.3f}n 0 {tmax_ns}n",
+        f"linearize {saved} {probes}".rstrip(),
         f"wrdata pins.txt {saved}",
+    ] + ([f"wrdata held.txt {probes}"] if held else []) + [
         ".endc",
         ".end",
     ]
@@ -177,6 +187,21 @@ def read_events(path):
     return [(kind, code) for _, kind, code in sorted(events, key=lambda event: event[0])]
 
 
+def read_held(path, first_edges_ns, after_ns=HELD_AFTER_NS):
+    """Differential integrator output outp - outn in V, after_ns after each first edge."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ReadingError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * len(HELD_NODES) or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise ReadingError(f"{path} holds {data.shape[1]} columns in {len(data)} rows, not {2 * len(HELD_NODES)} finite columns")
+    time = data[:, 0]
+    times = np.asarray(first_edges_ns, dtype=float) * 1e-9 + after_ns * 1e-9
+    if np.any(times > time[-1]) or np.any(times < time[0]):
+        raise ReadingError(f"{path} ends at {time[-1] * 1e9:.1f} ns, before a sample time")
+    return list(np.interp(times, time, data[:, 1]) - np.interp(times, time, data[:, 3]))
+
+
 def read_pins(path, count):
     """Codes of the conversions, one per valid pulse. A lost pulse fails."""
     events = read_events(path)
@@ -205,19 +230,25 @@ class NgspiceTester:
         folder = self._simulate(list(intervals_ns), trim_cint, trim_offset, None)
         return read_pins(folder / "pins.txt", len(intervals_ns))
 
+    def held(self, intervals_ns, trim_cint, trim_offset, tmax_ns=TMAX_NS, options=None):
+        """Codes and held differential outputs in V, with the given step limit and options."""
+        folder = self._simulate(list(intervals_ns), trim_cint, trim_offset, None, tmax_ns=tmax_ns, options=options, held=True)
+        first = [min(pair) for pair in edge_times(intervals_ns)]
+        return read_pins(folder / "pins.txt", len(intervals_ns)), read_held(folder / "held.txt", first)
+
     def events(self, pairs, trim_cint, trim_offset):
         """Events at the pins for explicit (hs, ls) rise times in ns, None for a missing edge."""
         folder = self._simulate([], trim_cint, trim_offset, pairs)
         return read_events(folder / "pins.txt")
 
-    def _simulate(self, intervals_ns, trim_cint, trim_offset, pairs):
+    def _simulate(self, intervals_ns, trim_cint, trim_offset, pairs, **settings):
         self.runs += 1
         folder = self.folder / f"run{self.runs:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         link = folder / "sar_ctrl.vvp"
         if not link.exists():
             link.symlink_to(ROOT / (COSIM + ".vvp"))
-        text = deck(intervals_ns, trim_cint, trim_offset, self.header, self.netlist, self.vdd, self.temp, pairs=pairs)
+        text = deck(intervals_ns, trim_cint, trim_offset, self.header, self.netlist, self.vdd, self.temp, pairs=pairs, **settings)
         (folder / "run.sp").write_text(text)
         before = os.times()
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

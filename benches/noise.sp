@@ -14,7 +14,7 @@
 .include ../circuits/comparator.sp
 .include ../circuits/timing.sp
 
-.param code     = 12
+.param code     = 16
 .param interval = 2n
 
 * ------------------------------------------------------------------------------
@@ -38,11 +38,12 @@ xdec5  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * ------------------------------------------------------------------------------
 * The dc value, which ngspice takes for every operating point, must equal the
 * pwl at zero. It is altered for each .noise run. The pwl releases the preset
-* at 1 ns and steps the hs side at 3 ns to measure the level-shifter step.
+* at 1 ns and the reset at 2 ns, steps the hs side at 3 ns and the ls side one
+* interval later, to measure the level-shifter step and the held output.
 vpreset   preset_src   0 dc {vdd} pwl(0 {vdd} 1n {vdd} 1.05n 0)
 vstep_hs  step_hs_src  0 dc 0     pwl(0 0 3n 0 3.05n {vdd})
-vstep_ls  step_ls_src  0 dc 0
-vreset    reset_src    0 dc {vdd}
+vstep_ls  step_ls_src  0 dc 0     pwl(0 0 {3n + interval} 0 {3.05n + interval} {vdd})
+vreset    reset_src    0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.05n 0)
 vstop     stop_src     0 dc 0
 vtransfer transfer_src 0 dc 0
 rpreset   preset_src   preset_in   50
@@ -205,7 +206,49 @@ set wr_vecnames
 option noinit
 
 * ------------------------------------------------------------------------------
-* Window, level-shifter step and comparator integration time
+* Trim code at 27 C
+* ------------------------------------------------------------------------------
+* The die is trimmed at 27 C, so the code is chosen there from the held
+* output at code 16 and the nominal Cint of each code, as the first step of
+* the production trim does, and kept at the corner. The held output over the
+* 2 ns interval against 100 LSB of 6.25 mV gives the LSB.
+set corner_temp = "$temp"
+option temp=27
+tran 50p 8n
+let supply = v(vdd)[0]
+let dout = v(outp) - v(outn)
+meas tran held_before find dout at=2.9n
+meas tran held_after find dout at=7.5n
+let lsb_start = 2e-9*6.25e-3/(held_after - held_before)
+let cint_start = 0.77 + 0.0185*16
+let code_trim = 0
+let error_best = 1
+let candidate = 0
+while candidate < 32
+  let error = abs(lsb_start*(0.77 + 0.0185*candidate)/cint_start - 20e-12)
+  if error < error_best
+    let error_best = error
+    let code_trim = candidate
+  end
+  let candidate = candidate + 1
+end
+let lsb_start_ps = lsb_start*1e12
+echo "code 16 at 27 C: LSB $&lsb_start_ps ps, trim code $&code_trim"
+set trim_code = "$&code_trim"
+let bit0 = supply*(code_trim - 2*floor(code_trim/2))
+let bit1 = supply*(floor(code_trim/2) - 2*floor(code_trim/4))
+let bit2 = supply*(floor(code_trim/4) - 2*floor(code_trim/8))
+let bit3 = supply*(floor(code_trim/8) - 2*floor(code_trim/16))
+let bit4 = supply*floor(code_trim/16)
+alter vt0 dc=$&bit0
+alter vt1 dc=$&bit1
+alter vt2 dc=$&bit2
+alter vt3 dc=$&bit3
+alter vt4 dc=$&bit4
+option temp=$corner_temp
+
+* ------------------------------------------------------------------------------
+* Window, level-shifter step, LSB and comparator integration time
 * ------------------------------------------------------------------------------
 tran 50p 16n
 let supply = v(vdd)[0]
@@ -215,24 +258,32 @@ set vdd_level = "$&supply"
 meas tran release when v(rst_int_window)=$&half fall=1
 meas tran window_end when v(stop_window)=$&half rise=1
 meas tran gate_before find v(gate_hs) at=2.9n
-meas tran gate_after find v(gate_hs) at=7.9n
+meas tran gate_after find v(gate_hs) at=4.8n
+let dout = v(outp) - v(outn)
+meas tran held_before find dout at=2.9n
+meas tran held_after find dout at=7.5n
 meas tran strobe_rise when v(xcmp_window.strobe)=$&half rise=1 td=5n
 * The PMOS latch turns on once xp is down by about |Vthp|, a quarter of vdd.
 meas tran latch_start when v(xcmp_window.xp)=$&latch_level fall=1 td=5n
 let window = window_end - release
 let step = gate_after - gate_before
+let lsb = 2e-9*6.25e-3/(held_after - held_before)
 let integration = latch_start - strobe_rise
 let window_ns = window*1e9
+let lsb_ps = lsb*1e12
 let integration_ps = integration*1e12
 * half of the 2 ns output, 100 LSB of 6.25 mV
 let output_half = 0.5*100*6.25e-3
 set step_level = "$&step"
 set output_level = "$&output_half"
+echo "trim_code = $trim_code"
 echo "window_ns = $&window_ns"
 echo "level_shift_v = $&step"
+echo "lsb_ps = $&lsb_ps"
 echo "comparator_integration_ps = $&integration_ps"
 echo "window_s $&window" > noise_tran.txt
 echo "level_shift_v $&step" >> noise_tran.txt
+echo "lsb_s $&lsb" >> noise_tran.txt
 echo "comparator_integration_s $&integration" >> noise_tran.txt
 
 foreach choke lhold_vgp lhold_vgn lhold_sense lhold_outp lhold_outn lhold_hs lhold_ls lhold_cmpp lhold_cmpn

@@ -79,10 +79,13 @@ xl9 lost  0 0 vdd vdd l9 sky130_fd_sc_hd__inv_1
 .control
 save v(vdd_src) i(vdd) v(vref_src) i(vref) v(ibias) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(valid) v(lost)
 run
-let supply = -v(vdd_src) * i(vdd) - v(vref_src) * i(vref) + v(ibias) * 10e-6
+* ibias is drawn from vdd, so the vdd pin already holds its power. The logic
+* in d_cosim draws nothing, and the post step adds it as an estimate.
+let supply = -v(vdd_src) * i(vdd) - v(vref_src) * i(vref)
 meas tran supply_avg avg supply from=120n to=2620n
-let power_mw = supply_avg * 1000
-print power_mw
+let analog_power_mw = supply_avg * 1000
+print analog_power_mw
+echo "analog_power_mw $&analog_power_mw" > power.txt
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(valid) v(lost)
 wrdata pins.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(valid) v(lost)
 .endc

@@ -87,3 +87,24 @@ def test_convert_log_without_conversions_fails():
     from alctac import plots
     with pytest.raises(figures.ReadingError):
         plots.read_log("ngspice: 5 runs\ninterval garbled\n")
+
+
+def test_held_difference_in_lsb_of_the_reference_line():
+    intervals = [-2.4, -1.2, 0.0, 1.2, 2.4]
+    # 6.25 mV per 20 ps is 312.5 mV per ns
+    reference = [0.3125 * value for value in intervals]
+    other = [value + 0.003125 for value in reference]
+    assert figures.held_difference_lsb(intervals, reference, other) == pytest.approx([0.5] * 5)
+    assert figures.held_difference_lsb(intervals, other, reference) == pytest.approx([-0.5] * 5)
+    doubled = [2 * value for value in reference]
+    assert figures.held_difference_lsb(intervals, doubled, [value + 0.003125 for value in doubled]) == pytest.approx([0.25] * 5)
+
+
+def test_held_difference_falling_or_garbled_raise():
+    intervals = [-1.0, 0.0, 1.0]
+    with pytest.raises(figures.ReadingError):
+        figures.held_difference_lsb(intervals, [0.3, 0.0, -0.3], [0.3, 0.0, -0.3])
+    with pytest.raises(figures.ReadingError):
+        figures.held_difference_lsb(intervals, [-0.3, 0.0, 0.3], [-0.3, float("nan"), 0.3])
+    with pytest.raises(figures.ReadingError):
+        figures.held_difference_lsb(intervals, [-0.3, 0.0], [-0.3, 0.0, 0.3])

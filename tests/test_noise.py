@@ -51,6 +51,23 @@ def test_kt_over_c():
     assert exact == pytest.approx(BOLTZMANN_T / capacitance, rel=0.02)
 
 
+def test_flat_output_noise_is_left_to_reset_and_sampling():
+    current_psd, cint, window, floor = 1e-22, 640e-15, 6.6e-9, 1e-16
+    integrated = integrator_psd(current_psd, cint)
+    freq, kept = noise.accumulating_part(FREQ, integrated + floor)
+    assert noise.windowed_noise(freq, kept, window) == pytest.approx(current_psd * window / (2 * cint**2), rel=0.02)
+    assert noise.windowed_noise(FREQ, integrated + floor, window) > 2 * noise.windowed_noise(freq, kept, window)
+
+
+def test_flicker_below_the_floor_is_kept():
+    flicker = 1e-9 / FREQ**3
+    integrated = integrator_psd(1e-22, 640e-15)
+    freq, kept = noise.accumulating_part(FREQ, flicker + integrated + 1e-16)
+    low = FREQ < 1e6
+    assert np.allclose(kept[low], (flicker + integrated + 1e-16)[low])
+    assert np.all(kept <= flicker + integrated + 1e-16)
+
+
 def test_mean_of_white_noise_over_a_window():
     level, window = 3e-17, 300e-12
     freq = np.logspace(4, 12, 161)
@@ -111,10 +128,13 @@ def test_reset_charge_keeps_the_correlation():
 
 
 def test_input_offset_in_lsb():
-    assert noise.input_offset_lsb(1e-6, 0.25, 5e-9) == pytest.approx(1.0)
-    assert noise.input_offset_lsb(1e-6, 0.25, 10e-9) == pytest.approx(2.0)
+    assert noise.input_offset_lsb(1e-6, 0.25, 5e-9, 20e-12) == pytest.approx(1.0)
+    assert noise.input_offset_lsb(1e-6, 0.25, 10e-9, 20e-12) == pytest.approx(2.0)
+    assert noise.input_offset_lsb(1e-6, 0.25, 5e-9, 40e-12) == pytest.approx(0.5)
     with pytest.raises(noise.ReadingError):
-        noise.input_offset_lsb(1e-6, -0.25, 5e-9)
+        noise.input_offset_lsb(1e-6, -0.25, 5e-9, 20e-12)
+    with pytest.raises(noise.ReadingError):
+        noise.input_offset_lsb(1e-6, 0.25, 5e-9, 0.0)
 
 
 def test_comparator_pair_over_its_integration_time():
@@ -129,7 +149,7 @@ def test_comparator_pair_over_its_integration_time():
 # ------------------------------------------------------------------------------
 # Files and the post step
 # ------------------------------------------------------------------------------
-TRAN = {"window_s": 6.6e-9, "level_shift_v": 0.245, "comparator_integration_s": 270e-12}
+TRAN = {"window_s": 6.6e-9, "level_shift_v": 0.245, "lsb_s": 25e-12, "comparator_integration_s": 270e-12}
 
 
 def write_spectrum(path, psd, extra=None):
@@ -142,7 +162,7 @@ def write_spectrum(path, psd, extra=None):
 def write_run(folder):
     white = np.full(FREQ.shape, 1e-17)
     for name, file in noise.SPECTRA.items():
-        psd = integrator_psd(1e-22, 640e-15) if name.startswith("integrating") else lorentzian(2e3, 0.5e-12)
+        psd = integrator_psd(1e-22, 640e-15) + 1e-17 if name.startswith("integrating") else lorentzian(2e3, 0.5e-12)
         write_spectrum(folder / file, 4 * psd if name == "reset_sum" else psd)
     gm = 2e-3
     write_spectrum(folder / noise.COMPARATOR_FILE, white, np.sqrt(white) / gm)
@@ -160,7 +180,7 @@ def test_figures_of_a_run(tmp_path, monkeypatch, capsys):
     assert details["cint_ff"] == pytest.approx(640.0, rel=1e-4)
     assert parts["noise_integrating_lsb"] == pytest.approx(math.sqrt(1e-22 * TRAN["window_s"] / (2 * 640e-15**2)) / noise.LSB_VOLTS, rel=0.01)
     kt_c = noise.total_noise(FREQ, lorentzian(2e3, 0.5e-12))
-    assert parts["noise_preset_lsb"] == pytest.approx(math.sqrt(kt_c) / TRAN["level_shift_v"] * TRAN["window_s"] / 20e-12, rel=1e-6)
+    assert parts["noise_preset_lsb"] == pytest.approx(math.sqrt(kt_c) / TRAN["level_shift_v"] * TRAN["window_s"] / TRAN["lsb_s"], rel=1e-6)
     assert parts["noise_reset_lsb"] == pytest.approx(math.sqrt(kt_c) * (1 + (640 + 380) / 640) / noise.LSB_VOLTS, rel=1e-4)
     assert precision == pytest.approx(math.sqrt(sum(value**2 for value in parts.values())))
 
@@ -171,7 +191,7 @@ def test_figures_of_a_run(tmp_path, monkeypatch, capsys):
     assert set(parts) <= set(printed)
 
 
-@pytest.mark.parametrize("damage", ["missing", "text", "nan", "short", "header", "columns", "tran", "window"])
+@pytest.mark.parametrize("damage", ["missing", "text", "nan", "short", "header", "columns", "tran", "window", "lsb"])
 def test_damaged_run_raises_and_prints_nothing(tmp_path, monkeypatch, capsys, damage):
     write_run(tmp_path)
     spectrum = tmp_path / noise.SPECTRA["preset"]
@@ -189,9 +209,11 @@ def test_damaged_run_raises_and_prints_nothing(tmp_path, monkeypatch, capsys, da
     elif damage == "columns":
         (tmp_path / noise.COMPARATOR_FILE).write_text("\n".join(lines))
     elif damage == "tran":
-        (tmp_path / noise.TRAN_FILE).write_text("window_s 6.6e-09\nlevel_shift_v 0.245\n")
+        (tmp_path / noise.TRAN_FILE).write_text("window_s 6.6e-09\nlevel_shift_v 0.245\nlsb_s 2e-11\n")
     elif damage == "window":
-        (tmp_path / noise.TRAN_FILE).write_text("window_s \nlevel_shift_v 0.245\ncomparator_integration_s 2.7e-10\n")
+        (tmp_path / noise.TRAN_FILE).write_text("window_s \nlevel_shift_v 0.245\nlsb_s 2e-11\ncomparator_integration_s 2.7e-10\n")
+    elif damage == "lsb":
+        (tmp_path / noise.TRAN_FILE).write_text("window_s 6.6e-09\nlevel_shift_v 0.245\ncomparator_integration_s 2.7e-10\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(noise.ReadingError):
         noise.main()

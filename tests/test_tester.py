@@ -123,3 +123,42 @@ def test_other_errors_fail():
 def test_unloaded_logic_fails():
     line = "Instance: asar   Message: Warning: mismatched XSPICE/co-simulator input counts: 11/0."
     assert tester.log_errors(line)[0] == [line.strip()]
+
+
+def test_deck_step_limit_options_and_held_outputs():
+    plain = tester.deck([1.0], 12, 0, "h", "n", 1.8)
+    assert f"0 {tester.TMAX_NS}n" in plain and "held.txt" not in plain and ".options" not in plain
+    fine = tester.deck([1.0], 12, 0, "h", "n", 1.8, tmax_ns=0.02, options="reltol=1e-4", held=True)
+    assert "0 0.02n" in fine and ".options reltol=1e-4" in fine
+    assert "wrdata held.txt v(xdut.outp) v(xdut.outn)" in fine
+
+
+def write_held(path, first_edges_ns, levels_mv, after_ns=30.0):
+    """outp and outn that hold +-level/2 from 10 ns after each first edge."""
+    time = np.arange(0, 900e-9, 0.1e-9)
+    difference = np.zeros(len(time))
+    for edge, level in zip(first_edges_ns, levels_mv):
+        difference[(time >= (edge + 10) * 1e-9) & (time < (edge + 100) * 1e-9)] = level * 1e-3
+    outp, outn = 0.9 + difference / 2, 0.9 - difference / 2
+    np.savetxt(path, np.column_stack([time, outp, time, outn]))
+    return path
+
+
+def test_held_outputs_read_after_each_first_edge(tmp_path):
+    edges = [120.0, 370.0, 620.0]
+    path = write_held(tmp_path / "held.txt", edges, [-300.0, 5.0, 420.0])
+    assert tester.read_held(path, edges) == pytest.approx([-0.300, 0.005, 0.420])
+
+
+def test_held_outputs_short_or_garbled_raise(tmp_path):
+    path = write_held(tmp_path / "held.txt", [120.0], [100.0])
+    with pytest.raises(ReadingError):
+        tester.read_held(path, [120.0, 900.0])
+    (tmp_path / "bad.txt").write_text("0 0.9 0 0.9\n1e-9 x 1e-9 0.9\n")
+    with pytest.raises(ReadingError):
+        tester.read_held(tmp_path / "bad.txt", [0.0], after_ns=0.5)
+    np.savetxt(tmp_path / "narrow.txt", np.column_stack([np.arange(10) * 1e-9, np.zeros(10)]))
+    with pytest.raises(ReadingError):
+        tester.read_held(tmp_path / "narrow.txt", [0.0], after_ns=1.0)
+    with pytest.raises(ReadingError):
+        tester.read_held(tmp_path / "missing.txt", [0.0])
