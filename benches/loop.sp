@@ -29,31 +29,33 @@ xdec4  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xdec5  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * ------------------------------------------------------------------------------
-* State levels through kit buffers
+* State controls through kit buffers
 * ------------------------------------------------------------------------------
-vrst   rst_src  0 0
-rrst   rst_src  rst_in 50
-xbrst  rst_in   0 0 vdd vdd rst_int  sky130_fd_sc_hd__buf_2
-vxfer  xfer_src 0 0
-rxfer  xfer_src xfer_in 50
-xbxf   xfer_in  0 0 vdd vdd transfer sky130_fd_sc_hd__buf_2
-
-* The ac runs take the dc values, preset low and both sides stepped. The
-* pwl is only for the opening .tran, which finds the stepped gate levels.
-vpreset   preset_src   0 dc 0     pwl(0 {vdd} 1n {vdd} 1.05n 0)
-vstep_hs  step_hs_src  0 dc {vdd} pwl(0 0 3n 0 3.05n {vdd})
-vstep_ls  step_ls_src  0 dc {vdd} pwl(0 0 3n 0 3.05n {vdd})
+* The opening .tran starts from reset, releases the reset and both presets
+* at 2 ns, steps hs at 2.4 ns and ls at 4.4 ns, and ends the window at 10 ns,
+* as the timing block does. The ac runs then set each state by its dc value.
+vrst      rst_src      0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vpreset   preset_src   0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vstep_hs  step_hs_src  0 dc 0     pwl(0 0 2.4n 0 2.45n {vdd})
+vstep_ls  step_ls_src  0 dc 0     pwl(0 0 4.4n 0 4.45n {vdd})
+vstop     stop_src     0 dc 0     pwl(0 0 10n 0 10.05n {vdd})
+vxfer     xfer_src     0 dc 0
+rrst      rst_src      rst_in      50
 rpreset   preset_src   preset_in   50
 rstep_hs  step_hs_src  step_hs_in  50
 rstep_ls  step_ls_src  step_ls_in  50
+rstop     stop_src     stop_in     50
+rxfer     xfer_src     xfer_in     50
+xbrst     rst_in       0 0 vdd vdd rst_int  sky130_fd_sc_hd__buf_2
 xbpreset  preset_in    0 0 vdd vdd preset   sky130_fd_sc_hd__buf_2
 xbstep_hs step_hs_in   0 0 vdd vdd step_hs  sky130_fd_sc_hd__buf_2
 xbstep_ls step_ls_in   0 0 vdd vdd step_ls  sky130_fd_sc_hd__buf_2
+xbstop    stop_in      0 0 vdd vdd stop     sky130_fd_sc_hd__buf_2
+xbxf      xfer_in      0 0 vdd vdd transfer sky130_fd_sc_hd__buf_2
 
-* Gm cell on, CDAC word at sampling 1000 0000, offset 1 0000
+* CDAC word at sampling 1000 0000, offset 1 0000
 vlevel_high level_high 0 {vdd}
 vlevel_low  level_low  0 0
-rstop   level_low  stop 50
 rdac7   level_high dac7 50
 rdac6   level_low  dac6 50
 rdac5   level_low  dac5 50
@@ -77,9 +79,12 @@ rstrobe  level_low strobe_en 50
 * ------------------------------------------------------------------------------
 * Front end, wired as in alctac.sp
 * ------------------------------------------------------------------------------
+* vgm_p and vgm_n read the Gm output currents for the charge gain.
 xbias   vdd 0 ibias v_init v_vg v_cm vbn_gm i_ota i_cmfb  bias
 xshift  vdd 0 vref v_init preset step_hs step_ls gate_hs gate_ls  level_shifter
-xgm     vdd 0 gate_hs gate_ls vgn vgp v_vg stop vbn_gm  gm_cell
+xgm     vdd 0 gate_hs gate_ls gm_n gm_p v_vg stop vbn_gm  gm_cell
+vgm_p   gm_p vgp 0
+vgm_n   gm_n vgn 0
 
 * ------------------------------------------------------------------------------
 * Integrator as composed in integrator.sp, opened for the probes
@@ -104,6 +109,15 @@ vprc   cmc_b cmc   dc 0 ac 0
 iprc   0     cmc   dc 0 ac 0
 
 * ------------------------------------------------------------------------------
+* Reference copy of one Cint bank
+* ------------------------------------------------------------------------------
+* Same code and levels as the integrating banks. Its vg-to-out capacitance
+* is the ideal Cint of the charge gain.
+xcref   vdd 0 cref_vg cref_out 0 0 vdd vdd 0 trim_bank
+vcref_vg  cref_vg  0 1.1
+vcref_out cref_out 0 dc 0.9 ac 1
+
+* ------------------------------------------------------------------------------
 * CDAC and comparator, wired as in alctac.sp
 * ------------------------------------------------------------------------------
 xcdac   vdd 0 vref outp outn transfer dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
@@ -123,291 +137,287 @@ cw_topn    topn    0  5f   $ wire estimate
 * ------------------------------------------------------------------------------
 * Operating-point chokes
 * ------------------------------------------------------------------------------
-* Outside reset, preset and transfer these nodes have no dc path, so 1 H
-* chokes hold the levels that the reset, the preset and the step leave
-* (inner nodes by their flattened names). They are open above 1 MHz.
-* vhold_hs and vhold_ls are set to the stepped gate levels by the .tran.
-lchp    outp          v_cm     1
-lchn    outn          v_cm     1
-lchs    xcmfb.sense   v_cm     1
-lchvp   vgp           v_vg     1
-lchvn   vgn           v_vg     1
-lchtp   topp          v_cm     1
-lchtn   topn          v_cm     1
-lchbp   xcdac.bridgep vref     1
-lchbn   xcdac.bridgen vref     1
-vhold_hs hold_hs      v_init   dc 0
-vhold_ls hold_ls      v_init   dc 0
-lchghs  gate_hs       hold_hs  1
-lchgls  gate_ls       hold_ls  1
+* Outside reset, preset and transfer these nodes have no dc path, so chokes
+* hold the levels that the reset, the preset and the steps leave (inner
+* nodes by their flattened names). In the ac runs they are 1 GH with 1 mOhm
+* in series, open above 1 Hz, so the first sweep also reads the OTA's dc
+* gain. In the opening .tran they are 1 H with 1 TOhm, out of the circuit.
+* The output choke sets only the difference, vswing, so the output common
+* mode stays with the CMFB and no choke current reaches v_cm. The top plates
+* follow the outputs. vhold_hs and vhold_ls are set to the stepped gate
+* levels.
+vswing   swing_n     outn     dc 0
+vhold_hs hold_hs     v_init   dc 0
+vhold_ls hold_ls     v_init   dc 0
+lchd    outp          chd      1
+lchvp   vgp           chvp     1
+lchvn   vgn           chvn     1
+lchtp   topp          chtp     1
+lchtn   topn          chtn     1
+lchbp   xcdac.bridgep chbp     1
+lchbn   xcdac.bridgen chbn     1
+lchghs  gate_hs       chghs    1
+lchgls  gate_ls       chgls    1
+rchd    chd           swing_n  1t
+rchvp   chvp          v_vg     1t
+rchvn   chvn          v_vg     1t
+rchtp   chtp          outp     1t
+rchtn   chtn          outn     1t
+rchbp   chbp          vref     1t
+rchbn   chbn          vref     1t
+rchghs  chghs         hold_hs  1t
+rchgls  chgls         hold_ls  1t
 
 * ------------------------------------------------------------------------------
 * Loop gain by double injection
 * ------------------------------------------------------------------------------
 * Each loop is broken once with a series voltage and once with a shunt current,
 * and the return ratio is solved from the two runs. The margin is 180 deg plus
-* the phase at the last 0 dB crossing. In reset the sense node is held, so the
-* common-mode loop gain stays below 0 dB at every frequency; that loop can not
-* oscillate and its margin is taken as 180 deg. Every other loop must cross
-* 0 dB, and a crossing that is missing or can not be measured gives -999.
+* the phase at the last 0 dB crossing. Every loop must cross 0 dB, and a
+* crossing that is missing or can not be measured gives -999.
 .control
 set num_threads=1
 
-* level-shifter outputs after the preset release and both steps
-tran 5p 8n
+* ------------------------------------------------------------------------------
+* Charge gain and stepped gate levels
+* ------------------------------------------------------------------------------
+* A 2 ns interval against the charge that the Gm outputs deliver, read 6 ns
+* after the window ends.
+save outp outn gate_hs gate_ls v_init v_cm vdd vgp vgn inp_b inn_b cmc
+save vgm_p#branch vgm_n#branch vprp#branch vprc#branch vcref_vg#branch
+tran 5p 16n
 let vddop = v(vdd)[0]
 set vdd_level = "$&vddop"
 let shift_hs = v(gate_hs) - v(v_init)
 let shift_ls = v(gate_ls) - v(v_init)
-meas tran hold_hs find shift_hs at=7.9n
-meas tran hold_ls find shift_ls at=7.9n
-alter vhold_hs dc=$&hold_hs
-alter vhold_ls dc=$&hold_ls
-
-* differential, integrating
+meas tran hold_hs find shift_hs at=9.9n
+meas tran hold_ls find shift_ls at=9.9n
+meas tran charge_p integ i(vgm_p) from=1.9n to=16n
+meas tran charge_n integ i(vgm_n) from=1.9n to=16n
+let out_diff = v(outp) - v(outn)
+meas tran out_held find out_diff at=16n
+let charge_diff = charge_p - charge_n
+set hold_hs = "$&hold_hs"
+set hold_ls = "$&hold_ls"
+set out_held = "$&out_held"
+set charge_diff = "$&charge_diff"
 alter vrst dc=0
-alter vxfer dc=0
-alter vprp acmag=1
-alter vprn acmag=1
-alter vprn acphase=180
-alter iprp acmag=0
-alter iprn acmag=0
-ac dec 40 1k 100g
-let va = v(vgp)
-let ib = i(vprp)
-alter vprp acmag=0
-alter vprn acmag=0
-alter iprp acmag=1
-alter iprn acmag=1
-alter iprn acphase=180
-ac dec 40 1k 100g
-alter iprp acmag=0
-alter iprn acmag=0
-let vb = v(vgp)
-let ic = i(vprp)
-let q  = vb*ac1.ib/(1 + ic)
-let kf = (ac1.va - q)/(ac1.va + 1 - q)
-let yb = -ac1.ib/(ac1.va + 1)
-let za = vb*(1 - kf)/(1 + ic)
-let tl = -kf/(1 + za*yb)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let phx = -1179
-let fx = 0
-if vecmax(tdb) < 0
-  let phx = -1179
-else
-  meas ac fx  when tdb=0 fall=last
-  meas ac phx find tph when tdb=0 fall=last
+alter vpreset dc=0
+alter vstep_hs dc=$vdd_level
+alter vstep_ls dc=$vdd_level
+alter vhold_hs dc=$hold_hs
+alter vhold_ls dc=$hold_ls
+foreach choke chd chvp chvn chtp chtn chbp chbn chghs chgls
+  alter r$choke = 1m
+  alter l$choke = 1g
 end
-let pm = 180 + phx
-if phx > -1000
-  while pm > 180
-    let pm = pm - 360
-  end
-  while pm <= -180
-    let pm = pm + 360
-  end
-end
-set dm_integrating = "$&pm"
-echo "dm_integrating_deg = $&pm"
-echo "dm_integrating_fc_hz = $&fx"
+echo "held_output_v = $&out_held"
+let charge_fc = charge_diff*1e15
+echo "gm_charge_fc = $&charge_fc"
 
-* differential, transfer
-alter vrst dc=0
-alter vxfer dc=$vdd_level
-alter vprp acmag=1
-alter vprn acmag=1
-alter vprn acphase=180
-alter iprp acmag=0
-alter iprn acmag=0
-ac dec 40 1k 100g
-let va = v(vgp)
-let ib = i(vprp)
-alter vprp acmag=0
-alter vprn acmag=0
-alter iprp acmag=1
-alter iprn acmag=1
-alter iprn acphase=180
-ac dec 40 1k 100g
-alter iprp acmag=0
-alter iprn acmag=0
-let vb = v(vgp)
-let ic = i(vprp)
-let q  = vb*ac3.ib/(1 + ic)
-let kf = (ac3.va - q)/(ac3.va + 1 - q)
-let yb = -ac3.ib/(ac3.va + 1)
-let za = vb*(1 - kf)/(1 + ic)
-let tl = -kf/(1 + za*yb)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let phx = -1179
-let fx = 0
-if vecmax(tdb) < 0
-  let phx = -1179
-else
-  meas ac fx  when tdb=0 fall=last
-  meas ac phx find tph when tdb=0 fall=last
-end
-let pm = 180 + phx
-if phx > -1000
-  while pm > 180
-    let pm = pm - 360
+* ------------------------------------------------------------------------------
+* Differential loop: integrating, hold and transfer, each at three swings
+* ------------------------------------------------------------------------------
+set pm_dm = 999
+set gain_min = 999
+set gain_mid = -999
+foreach state 1 2 3
+  if $state = 1
+    alter vstop dc=0
+    alter vxfer dc=0
+    set state_name = integrating
+    set fstart = 10
   end
-  while pm <= -180
-    let pm = pm + 360
+  if $state = 2
+    alter vstop dc=$vdd_level
+    alter vxfer dc=0
+    set state_name = hold
+    set fstart = 1k
+  end
+  if $state = 3
+    alter vstop dc=$vdd_level
+    alter vxfer dc=$vdd_level
+    set state_name = transfer
+    set fstart = 1k
+  end
+  foreach swing 0 0.375 -0.375
+    let swing_diff = 2*$swing
+    alter vswing dc=$&swing_diff
+    if $state = 1
+      if $swing = 0
+        op
+        let cm_error = ((v(outp) + v(outn))/2 - v(v_cm))*1000
+        set cm_error = "$&cm_error"
+      end
+    end
+    alter vprp acmag=1
+    alter vprn acmag=1
+    alter vprn acphase=180
+    alter iprp acmag=0
+    alter iprn acmag=0
+    ac dec 40 $fstart 100g
+    let va = v(vgp)
+    let ib = i(vprp)
+    let gain = abs(v(outp) - v(outn))/abs(v(inp_b) - v(inn_b))
+    let gain_dc = db(gain[0])
+    set first = $curplot
+    if $state = 1
+      if $swing = 0
+        let cint = abs(imag(i(vcref_vg)))/(2*pi*frequency)
+        meas ac cint_ref find cint at=1meg
+        set cint_ref = "$&cint_ref"
+        let cint_ff = cint_ref*1e15
+        echo "cint_ff = $&cint_ff"
+      end
+    end
+    alter vprp acmag=0
+    alter vprn acmag=0
+    alter iprp acmag=1
+    alter iprn acmag=1
+    alter iprn acphase=180
+    ac dec 40 $fstart 100g
+    alter iprp acmag=0
+    alter iprn acmag=0
+    let vb = v(vgp)
+    let ic = i(vprp)
+    let q  = vb*{$first}.ib/(1 + ic)
+    let kf = ({$first}.va - q)/({$first}.va + 1 - q)
+    let yb = -{$first}.ib/({$first}.va + 1)
+    let za = vb*(1 - kf)/(1 + ic)
+    let tl = -kf/(1 + za*yb)
+    let tdb = db(tl)
+    let tph = 180/pi*cph(tl)
+    let phx = -1179
+    let fx = 0
+    if vecmax(tdb) >= 0
+      meas ac fx  when tdb=0 fall=last
+      meas ac phx find tph when tdb=0 fall=last
+    end
+    let pm = 180 + phx
+    if phx > -1000
+      while pm > 180
+        let pm = pm - 360
+      end
+      while pm <= -180
+        let pm = pm + 360
+      end
+    end
+    echo "dm_$state_name at $swing V: margin $&pm deg at $&fx Hz"
+    let least = $pm_dm
+    if pm < least
+      set pm_dm = "$&pm"
+    end
+    if $state = 1
+      let gain_dc = {$first}.gain_dc
+      echo "dm_$state_name at $swing V: OTA dc gain $&gain_dc dB"
+      if $swing = 0
+        set gain_mid = "$&gain_dc"
+      end
+      let least = $gain_min
+      if gain_dc < least
+        set gain_min = "$&gain_dc"
+      end
+    end
   end
 end
-set dm_transfer = "$&pm"
-echo "dm_transfer_deg = $&pm"
-echo "dm_transfer_fc_hz = $&fx"
 
-* common mode, reset
-alter vrst dc=$vdd_level
-alter vxfer dc=0
-alter vprc acmag=1
-alter iprc acmag=0
-ac dec 40 1k 100g
-let va = v(cmc)
-let ib = i(vprc)
-alter vprc acmag=0
-alter iprc acmag=1
-ac dec 40 1k 100g
-alter iprc acmag=0
-let vb = v(cmc)
-let ic = i(vprc)
-let q  = vb*ac5.ib/(1 + ic)
-let kf = (ac5.va - q)/(ac5.va + 1 - q)
-let yb = -ac5.ib/(ac5.va + 1)
-let za = vb*(1 - kf)/(1 + ic)
-let tl = -kf/(1 + za*yb)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let phx = -1179
-let fx = 0
-if vecmax(tdb) < 0
-  let phx = 0
-else
-  meas ac fx  when tdb=0 fall=last
-  meas ac phx find tph when tdb=0 fall=last
-end
-let pm = 180 + phx
-if phx > -1000
-  while pm > 180
-    let pm = pm - 360
+* ------------------------------------------------------------------------------
+* Common-mode loop: reset, then integrating, hold and transfer at three swings
+* ------------------------------------------------------------------------------
+set pm_cm = 999
+foreach state 0 1 2 3
+  if $state = 0
+    alter vrst dc=$vdd_level
+    alter vpreset dc=$vdd_level
+    alter vstep_hs dc=0
+    alter vstep_ls dc=0
+    alter vhold_hs dc=0
+    alter vhold_ls dc=0
+    alter vstop dc=0
+    alter vxfer dc=0
+    set state_name = reset
+    set swings = ( 0 )
   end
-  while pm <= -180
-    let pm = pm + 360
+  if $state = 1
+    alter vrst dc=0
+    alter vpreset dc=0
+    alter vstep_hs dc=$vdd_level
+    alter vstep_ls dc=$vdd_level
+    alter vhold_hs dc=$hold_hs
+    alter vhold_ls dc=$hold_ls
+    alter vstop dc=0
+    alter vxfer dc=0
+    set state_name = integrating
+    set swings = ( 0 0.375 -0.375 )
+  end
+  if $state = 2
+    alter vstop dc=$vdd_level
+    alter vxfer dc=0
+    set state_name = hold
+  end
+  if $state = 3
+    alter vstop dc=$vdd_level
+    alter vxfer dc=$vdd_level
+    set state_name = transfer
+  end
+  foreach swing $swings
+    let swing_diff = 2*$swing
+    alter vswing dc=$&swing_diff
+    alter vprc acmag=1
+    alter iprc acmag=0
+    ac dec 40 1k 100g
+    let va = v(cmc)
+    let ib = i(vprc)
+    set first = $curplot
+    alter vprc acmag=0
+    alter iprc acmag=1
+    ac dec 40 1k 100g
+    alter iprc acmag=0
+    let vb = v(cmc)
+    let ic = i(vprc)
+    let q  = vb*{$first}.ib/(1 + ic)
+    let kf = ({$first}.va - q)/({$first}.va + 1 - q)
+    let yb = -{$first}.ib/({$first}.va + 1)
+    let za = vb*(1 - kf)/(1 + ic)
+    let tl = -kf/(1 + za*yb)
+    let tdb = db(tl)
+    let tph = 180/pi*cph(tl)
+    let phx = -1179
+    let fx = 0
+    if vecmax(tdb) >= 0
+      meas ac fx  when tdb=0 fall=last
+      meas ac phx find tph when tdb=0 fall=last
+    end
+    let pm = 180 + phx
+    if phx > -1000
+      while pm > 180
+        let pm = pm - 360
+      end
+      while pm <= -180
+        let pm = pm + 360
+      end
+    end
+    echo "cm_$state_name at $swing V: margin $&pm deg at $&fx Hz"
+    let least = $pm_cm
+    if pm < least
+      set pm_cm = "$&pm"
+    end
   end
 end
-set cm_reset = "$&pm"
-echo "cm_reset_deg = $&pm"
-echo "cm_reset_fc_hz = $&fx"
 
-* common mode, integrating
-alter vrst dc=0
-alter vxfer dc=0
-alter vprc acmag=1
-alter iprc acmag=0
-ac dec 40 1k 100g
-let va = v(cmc)
-let ib = i(vprc)
-alter vprc acmag=0
-alter iprc acmag=1
-ac dec 40 1k 100g
-alter iprc acmag=0
-let vb = v(cmc)
-let ic = i(vprc)
-let q  = vb*ac7.ib/(1 + ic)
-let kf = (ac7.va - q)/(ac7.va + 1 - q)
-let yb = -ac7.ib/(ac7.va + 1)
-let za = vb*(1 - kf)/(1 + ic)
-let tl = -kf/(1 + za*yb)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let phx = -1179
-let fx = 0
-if vecmax(tdb) < 0
-  let phx = -1179
-else
-  meas ac fx  when tdb=0 fall=last
-  meas ac phx find tph when tdb=0 fall=last
-end
-let pm = 180 + phx
-if phx > -1000
-  while pm > 180
-    let pm = pm - 360
-  end
-  while pm <= -180
-    let pm = pm + 360
-  end
-end
-set cm_integrating = "$&pm"
-echo "cm_integrating_deg = $&pm"
-echo "cm_integrating_fc_hz = $&fx"
-
-* common mode, transfer
-alter vrst dc=0
-alter vxfer dc=$vdd_level
-alter vprc acmag=1
-alter iprc acmag=0
-ac dec 40 1k 100g
-let va = v(cmc)
-let ib = i(vprc)
-alter vprc acmag=0
-alter iprc acmag=1
-ac dec 40 1k 100g
-alter iprc acmag=0
-let vb = v(cmc)
-let ic = i(vprc)
-let q  = vb*ac9.ib/(1 + ic)
-let kf = (ac9.va - q)/(ac9.va + 1 - q)
-let yb = -ac9.ib/(ac9.va + 1)
-let za = vb*(1 - kf)/(1 + ic)
-let tl = -kf/(1 + za*yb)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let phx = -1179
-let fx = 0
-if vecmax(tdb) < 0
-  let phx = -1179
-else
-  meas ac fx  when tdb=0 fall=last
-  meas ac phx find tph when tdb=0 fall=last
-end
-let pm = 180 + phx
-if phx > -1000
-  while pm > 180
-    let pm = pm - 360
-  end
-  while pm <= -180
-    let pm = pm + 360
-  end
-end
-set cm_transfer = "$&pm"
-echo "cm_transfer_deg = $&pm"
-echo "cm_transfer_fc_hz = $&fx"
+* ------------------------------------------------------------------------------
+* Charge gain against the ideal Cint
+* ------------------------------------------------------------------------------
+let error_pct = ($out_held*$cint_ref/$charge_diff - 1)*100
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-let pm_a = $dm_integrating
-let pm_b = $dm_transfer
-let pm_dm = pm_a
-if pm_b < pm_dm
-  let pm_dm = pm_b
-end
-let cm_a = $cm_reset
-let cm_b = $cm_integrating
-let cm_c = $cm_transfer
-let pm_cm = cm_a
-if cm_b < pm_cm
-  let pm_cm = cm_b
-end
-if cm_c < pm_cm
-  let pm_cm = cm_c
-end
-echo "phase_margin_deg = $&pm_dm"
-echo "cm_phase_margin_deg = $&pm_cm"
+echo "phase_margin_deg = $pm_dm"
+echo "cm_phase_margin_deg = $pm_cm"
+echo "ota_dc_gain_db = $gain_mid"
+echo "ota_dc_gain_min_db = $gain_min"
+echo "integrator_gain_error_pct = $&error_pct"
+echo "out_cm_error_mv = $cm_error"
 .endc
 .end

@@ -124,14 +124,13 @@ cw_topn    topn    0  5f   $ wire estimate
 * sweep keeps the pivots that it chose at its first frequency. Noise below
 * 10 kHz moves the code over more than 400 conversions at 4 MS/s and is left
 * out as drift.
-* vhold_* are set to the step and to half the 2 ns output per state.
+* vhold_* are set to the step and to the 2 ns output per state. The output
+* choke sets only outp - outn, because the common-mode loop stays closed in
+* every state and a choke to v_cm would load the v_cm follower.
 lhold_vgp   vgp     v_vg       1
 lhold_vgn   vgn     v_vg       1
-lhold_sense xint.xcmfb.sense v_cm  1
-vhold_outp  hold_outp v_cm     dc 0
-vhold_outn  hold_outn v_cm     dc 0
-lhold_outp  outp    hold_outp  1
-lhold_outn  outn    hold_outn  1
+vhold_out   hold_out outn      dc 0
+lhold_out   outp    hold_out   1
 vhold_hs    hold_hs v_init     dc 0
 vhold_ls    hold_ls v_init     dc 0
 lhold_hs    gate_hs hold_hs    1
@@ -272,10 +271,10 @@ let integration = latch_start - strobe_rise
 let window_ns = window*1e9
 let lsb_ps = lsb*1e12
 let integration_ps = integration*1e12
-* half of the 2 ns output, 100 LSB of 6.25 mV
-let output_half = 0.5*100*6.25e-3
+* the 2 ns output, 100 LSB of 6.25 mV
+let output_2ns = 100*6.25e-3
 set step_level = "$&step"
-set output_level = "$&output_half"
+set output_level = "$&output_2ns"
 echo "trim_code = $trim_code"
 echo "window_ns = $&window_ns"
 echo "level_shift_v = $&step"
@@ -286,7 +285,7 @@ echo "level_shift_v $&step" >> noise_tran.txt
 echo "lsb_s $&lsb" >> noise_tran.txt
 echo "comparator_integration_s $&integration" >> noise_tran.txt
 
-foreach choke lhold_vgp lhold_vgn lhold_sense lhold_outp lhold_outn lhold_hs lhold_ls lhold_cmpp lhold_cmpn
+foreach choke lhold_vgp lhold_vgn lhold_out lhold_hs lhold_ls lhold_cmpp lhold_cmpn
   alter $choke = 1e3
 end
 
@@ -301,8 +300,7 @@ alter vstep_ls dc=0
 alter vtransfer dc=0
 alter vhold_hs dc=0
 alter vhold_ls dc=0
-alter vhold_outp dc=0
-alter vhold_outn dc=0
+alter vhold_out dc=0
 noise v(outp,outn) vcompare dec 20 10k 100g
 setplot previous
 wrdata noise_integrating_rest.txt onoise_spectrum
@@ -318,8 +316,7 @@ alter vstep_hs dc=$vdd_level
 alter vstep_ls dc=$vdd_level
 alter vhold_hs dc=$step_level
 alter vhold_ls dc=$step_level
-alter vhold_outp dc=$output_level
-alter vhold_outn dc=-$output_level
+alter vhold_out dc=$output_level
 noise v(outp,outn) vcompare dec 20 10k 100g
 setplot previous
 wrdata noise_integrating_stepped.txt onoise_spectrum
@@ -333,8 +330,7 @@ alter vstep_hs dc=0
 alter vstep_ls dc=0
 alter vhold_hs dc=0
 alter vhold_ls dc=0
-alter vhold_outp dc=0
-alter vhold_outn dc=0
+alter vhold_out dc=0
 noise v(gate_hs,gate_ls) vcompare dec 20 10k 100g
 setplot previous
 wrdata noise_preset.txt onoise_spectrum
@@ -359,8 +355,7 @@ alter vstep_ls dc=$vdd_level
 alter vtransfer dc=$vdd_level
 alter vhold_hs dc=$step_level
 alter vhold_ls dc=$step_level
-alter vhold_outp dc=$output_level
-alter vhold_outn dc=-$output_level
+alter vhold_out dc=$output_level
 noise v(topp,topn) vcompare dec 20 10k 100g
 setplot previous
 wrdata noise_sampling.txt onoise_spectrum

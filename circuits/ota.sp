@@ -13,7 +13,7 @@ xrbn   i_ota vbn vss sky130_fd_pr__res_high_po w=0.69 l=25                      
 xmbn2  vbn i_ota nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode replica
 xmbn1  nb  vbn   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5 uA/um, as the mirrors
 
-xmbp1  pb  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.7 uA/um, as the sources
+xmbp1  pb  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.83 uA/um, 12 um fingers as the sources
 xmbp2  vbp vcp   pb  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode replica
 xrbp   vbp vcp vss sky130_fd_pr__res_high_po w=0.69 l=21                                     $ 0.21 V at 20 uA
 xmbpc  vcp i_ota pn  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ holds pn at the sink level
@@ -29,8 +29,8 @@ xmt    tail vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=17.4 as=17.
 * ------------------------------------------------------------------------------
 * Folding sources and PMOS cascodes
 * ------------------------------------------------------------------------------
-xmpn   fn  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.25 nf=30 ad=52.2 as=52.2 pd=32.7 ps=32.7 $ 0.6 mA, vdsat for 1.3 V out
-xmpp   fp  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.25 nf=30 ad=52.2 as=52.2 pd=32.7 ps=32.7 $ 0.6 mA, vdsat for 1.3 V out
+xmpn   fn  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=60 ad=104.4 as=104.4 pd=65.4 ps=65.4 $ 0.6 mA, vdsat for 1.3 V out, L for gain
+xmpp   fp  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=60 ad=104.4 as=104.4 pd=65.4 ps=65.4 $ 0.6 mA, vdsat for 1.3 V out, L for gain
 xmcpn  outn vcp fn vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=15 ad=34.8 as=34.8 pd=36.35 ps=36.35 $ 0.3 mA, low vdsat
 xmcpp  outp vcp fp vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=15 ad=34.8 as=34.8 pd=36.35 ps=36.35 $ 0.3 mA, low vdsat
 
@@ -53,12 +53,4 @@ xmrnp  inp rst   v_vg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmrpp  inp rst_b v_vg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the 1.1 V level
 xmrnn  inn rst   v_vg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, low injection
 xmrpn  inn rst_b v_vg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the 1.1 V level
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cwfn   fn   vss 10f  $ wire estimate
-cwfp   fp   vss 10f  $ wire estimate
-cwtail tail vss 5f   $ wire estimate
-cwcmc  cmc  vss 5f   $ wire estimate
 .ends ota
