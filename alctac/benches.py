@@ -138,6 +138,19 @@ def read_named(path, name):
     return value
 
 
+SMALL_NS = [-0.2, -0.1, -0.04, -0.02, 0.0, 0.02, 0.04, 0.1, 0.2]
+
+
+def small():
+    """Intervals around zero at the nominal trim, whose codes must rise with the interval."""
+    tester = NgspiceTester(folder() / "small")
+    codes = tester.convert(SMALL_NS, NOMINAL_CINT, 0)
+    for interval, code in zip(SMALL_NS, codes):
+        print(f"  interval {interval:+.3f} ns  code {code:3d}")
+    report_time([tester], len(SMALL_NS))
+    print(f"falling_steps = {figures.falling_steps(SMALL_NS, codes)}")
+
+
 FINE_TMAX_NS = 0.02
 FINE_OPTIONS = "reltol=1e-4"
 
@@ -159,7 +172,7 @@ def converge():
 
 def main(argv):
     commands = {"convert": convert, "trim": trim_bench, "abnormal": abnormal, "pins": pins, "power": power,
-                "converge": converge}
+                "converge": converge, "small": small}
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: python3 -m alctac.benches {'|'.join(commands)}", file=sys.stderr)
         return 2

@@ -93,6 +93,13 @@ def held_difference_lsb(intervals_ns, reference, other):
     return list((second - first) / volts_per_lsb)
 
 
+def falling_steps(intervals_ns, codes):
+    """How many times the code falls from one interval to the next larger one."""
+    intervals, values = check_codes(intervals_ns, codes)
+    ordered = values[np.argsort(intervals, kind="stable")]
+    return int(np.sum(np.diff(ordered) < 0))
+
+
 def worst(values):
     """The value farthest from zero, keeping its sign."""
     values = list(values)

@@ -20,8 +20,8 @@ CODES = range(32)
 OFFSET_RANGE = range(-16, 16)
 
 # Trim bank: fixed part and unit step, as fractions of the nominal Cint
-CINT_FIXED = 0.77
-CINT_STEP = 0.0185
+CINT_FIXED = 0.673
+CINT_STEP = 0.0202
 
 
 class TrimRejected(Exception):

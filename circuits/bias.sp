@@ -19,31 +19,26 @@ xmpota2 i_ota pib vdd vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=
 xmpcmfb i_cmfb pib vdd vdd   sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 10 uA unit
 xmpstu  start pib vdd vdd    sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA pull-up
 xmpvgx  xvg   pib vdd vdd    sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 12.5 uA replica stack
-xmpvgf  v_vg  pib vdd vdd    sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ 25 uA, 10 uA of it to the Gm hold loop
+xmpvgf  v_vg  pib vdd vdd    sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=97.16 ps=97.16  $ 60 uA: 14 uA to the hold loop, the rest covers the Gm cell's common-mode error over mismatch
 xmpcmf  v_cm  pib vdd vdd    sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ 25 uA, follower and shunt
 
 * ------------------------------------------------------------------------------
 * constant-gm core
 * ------------------------------------------------------------------------------
-xmcn1   nb nb vss vss        sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one Gm input unit
-xmcn2_1  pb nb sr  vss        sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 units, so gm of xmcn1 is 1/Rs
-xmcn2_2  pb nb sr  vss        sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn2_3  pb nb sr  vss        sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn2_4  pb nb sr  vss        sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn1   nb nb vss vss        sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one Gm input unit
+xmcn2   pb nb sr  vss         sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7  $ 4 units, so gm of xmcn1 is 1/Rs
 xmcp1   nb pb vdd vdd        sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 1:1 mirror
 xmcp2   pb pb vdd vdd        sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 1:1 mirror
 
-* Rs of 8.5 Gm degeneration segments
-xrs1    sr  rs1 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs2    rs1 rs2 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs3    rs2 rs3 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs4    rs3 rs4 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs5    rs4 rs5 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs6    rs5 rs6 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs7    rs6 rs7 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs8    rs7 rs8 vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs9a   rs8 vss vss  sky130_fd_pr__res_high_po w=1 l=2
-xrs9b   rs8 vss vss  sky130_fd_pr__res_high_po w=1 l=2
+* Rs of 6.5 Gm degeneration segments
+xrs1     sr  rs1 vss  sky130_fd_pr__res_high_po w=1 l=1
+xrs2     rs1 rs2 vss  sky130_fd_pr__res_high_po w=1 l=1
+xrs3     rs2 rs3 vss  sky130_fd_pr__res_high_po w=1 l=1
+xrs4     rs3 rs4 vss  sky130_fd_pr__res_high_po w=1 l=1
+xrs5     rs4 rs5 vss  sky130_fd_pr__res_high_po w=1 l=1
+xrs6     rs5 rs6 vss  sky130_fd_pr__res_high_po w=1 l=1
+xrs7a   rs6 vss vss  sky130_fd_pr__res_high_po w=1 l=1
+xrs7b   rs6 vss vss  sky130_fd_pr__res_high_po w=1 l=1
 
 * start-up
 * The kick is a mirrored ibias current, so it is bounded and present from the
@@ -54,24 +49,20 @@ xmstsw  pb start stx vss     sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 * ------------------------------------------------------------------------------
 * Gm tail bias
 * ------------------------------------------------------------------------------
-xmcp3   vbn_gm pb vdd vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 10 uA copy
-xmtref  vbn_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ one Gm tail unit
+xmcp3   vbn_gm pb vdd vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ unit current, 14 uA at tt
+xmtref  vbn_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ one Gm tail unit
 
 * ------------------------------------------------------------------------------
 * v_init
 * ------------------------------------------------------------------------------
 * The drop across rhead tracks the tail's overdrive, because I*R of a
 * constant-gm current is proportional to its overdrive.
-xmcp4   v_init pb vdd vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 10 uA copy
-xminit  v_init v_init shead vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one Gm input unit
-xrhead1  shead rh1   vss  sky130_fd_pr__res_high_po w=1 l=10
+xmcp4   v_init pb vdd vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ unit current
+xminit  v_init v_init shead vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one Gm input unit
+xrhead1  shead rh1   vss  sky130_fd_pr__res_high_po w=1 l=10   $ 4 segments keep the tails 60 mV above Vdsat at preset
 xrhead2  rh1   rh2   vss  sky130_fd_pr__res_high_po w=1 l=10
 xrhead3  rh2   rh3   vss  sky130_fd_pr__res_high_po w=1 l=10
-xrhead4  rh3   rh4   vss  sky130_fd_pr__res_high_po w=1 l=10
-xrhead5  rh4   rh5   vss  sky130_fd_pr__res_high_po w=1 l=10
-xrhead6  rh5   rh6   vss  sky130_fd_pr__res_high_po w=1 l=10
-xrhead7  rh6   rh7   vss  sky130_fd_pr__res_high_po w=1 l=10
-xrhead8  rh7   vss   vss  sky130_fd_pr__res_high_po w=1 l=10
+xrhead4  rh3   vss   vss  sky130_fd_pr__res_high_po w=1 l=10
 
 * ------------------------------------------------------------------------------
 * v_vg
@@ -85,14 +76,9 @@ xrvg4   rv3 rv4 vss  sky130_fd_pr__res_high_po w=1 l=10
 xrvg5   rv4 rv5 vss  sky130_fd_pr__res_high_po w=1 l=10
 xrvg6   rv5 vss vss  sky130_fd_pr__res_high_po w=1 l=10
 
-* replica-biased PMOS follower, 6 units at 2.5 uA each once gm_cell draws its 10 uA
+* replica-biased PMOS follower, 6 units at 2.5 uA each once gm_cell draws its unit current
 xmvgpr  gvg gvg xvg xvg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one follower unit
-xmvgfol1   vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmvgfol2   vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmvgfol3   vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmvgfol4   vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmvgfol5   vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmvgfol6   vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmvgfol vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3 $ 6 follower units
 
 * ------------------------------------------------------------------------------
 * v_cm
@@ -102,10 +88,7 @@ xrcmbot xcm vss vss  sky130_fd_pr__res_high_po w=1 l=276  $ 90 kOhm, offsets the
 xmcmpr  gcm gcm xcm xcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one follower unit
 * super source follower: xmcmsh takes the load current, so the follower
 * current stays fixed and 1/gm is divided by the local loop gain
-xmcmfol1  ycm gcm v_cm v_cm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units at 2.5 uA
-xmcmfol2  ycm gcm v_cm v_cm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcmfol3  ycm gcm v_cm v_cm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcmfol4  ycm gcm v_cm v_cm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcmfol ycm gcm v_cm v_cm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 $ 4 units at 2.5 uA
 xmcmsnk ycm  ibias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA follower current
 xmcmsh  v_cm ycm  vss vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, 15 uA at rest
 

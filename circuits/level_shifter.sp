@@ -15,7 +15,7 @@ xstlb   step_ls   vss vss vdd vdd step_ls_b sky130_fd_sc_hd__inv_8
 * ------------------------------------------------------------------------------
 xdrvhp  bot_hs step_hs_b vref vref sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ 10-90 % rise near 0.1 ns
 xdrvhn  bot_hs step_hs_b vss  vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge is not timed
-xc1hs   out_hs bot_hs sky130_fd_pr__cap_mim_m3_1 w=9.0  l=9.0    $ sets Va with C2 and the Gm gate
+xc1hs   out_hs bot_hs sky130_fd_pr__cap_mim_m3_1 w=8.6  l=8.6    $ sets Va with C2 and the Gm gate
 xc2hs   out_hs vss    sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7   $ total near 0.75 pF for kT/C
 xprhn   out_hs preset_d v_init vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset in 30 ns
 xprhp   out_hs preset_b v_init vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at v_init
@@ -25,7 +25,7 @@ xprhp   out_hs preset_b v_init vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.5
 * ------------------------------------------------------------------------------
 xdrvlp  bot_ls step_ls_b vref vref sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ 10-90 % rise near 0.1 ns
 xdrvln  bot_ls step_ls_b vss  vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge is not timed
-xc1ls   out_ls bot_ls sky130_fd_pr__cap_mim_m3_1 w=9.0  l=9.0    $ sets Va with C2 and the Gm gate
+xc1ls   out_ls bot_ls sky130_fd_pr__cap_mim_m3_1 w=8.6  l=8.6    $ sets Va with C2 and the Gm gate
 xc2ls   out_ls vss    sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7   $ total near 0.75 pF for kT/C
 xprln   out_ls preset_d v_init vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset in 30 ns
 xprlp   out_ls preset_b v_init vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at v_init

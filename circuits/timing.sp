@@ -53,66 +53,78 @@ xstep_ls  d_ls2   vss vss vdd vdd step_ls  sky130_fd_sc_hd__buf_2
 * half-size copy of the Cint bank on the same code, so the window follows
 * R * Cint like the LSB does.
 xdrive    clear vss vss vdd vdd rc_top   sky130_fd_sc_hd__inv_2
-xr1   rc_top n1  vss  sky130_fd_pr__res_high_po w=1 l=2   $ w 1 l 2 segment, as the Gm cell
-xr2   n1  n2  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr3   n2  n3  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr4   n3  n4  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr5   n4  n5  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr6   n5  n6  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr7   n6  n7  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr8   n7  n8  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr9   n8  n9  vss  sky130_fd_pr__res_high_po w=1 l=2
-xr10  n9  n10 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr11  n10 n11 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr12  n11 n12 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr13  n12 n13 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr14  n13 n14 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr15  n14 n15 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr16  n15 n16 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr17  n16 n17 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr18  n17 n18 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr19  n18 n19 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr20  n19 n20 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr21  n20 n21 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr22  n21 n22 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr23  n22 n23 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr24  n23 n24 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr25  n24 n25 vss  sky130_fd_pr__res_high_po w=1 l=2
-xr26  n25 rc  vss  sky130_fd_pr__res_high_po w=1 l=2   $ 26 segments, RC 8.7 ns at code 12
+xr1   rc_top n1   vss  sky130_fd_pr__res_high_po w=1 l=1   $ w 1 l 1 segment, as the Gm cell
+xr2   n1     n2   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr3   n2     n3   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr4   n3     n4   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr5   n4     n5   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr6   n5     n6   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr7   n6     n7   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr8   n7     n8   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr9   n8     n9   vss  sky130_fd_pr__res_high_po w=1 l=1
+xr10  n9     n10  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr11  n10    n11  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr12  n11    n12  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr13  n12    n13  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr14  n13    n14  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr15  n14    n15  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr16  n15    n16  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr17  n16    n17  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr18  n17    n18  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr19  n18    n19  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr20  n19    n20  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr21  n20    n21  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr22  n21    n22  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr23  n22    n23  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr24  n23    n24  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr25  n24    n25  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr26  n25    n26  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr27  n26    n27  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr28  n27    n28  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr29  n28    n29  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr30  n29    n30  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr31  n30    n31  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr32  n31    n32  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr33  n32    n33  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr34  n33    n34  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr35  n34    n35  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr36  n35    n36  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr37  n36    n37  vss  sky130_fd_pr__res_high_po w=1 l=1
+xr38  n37    rc   vss  sky130_fd_pr__res_high_po w=1 l=1   $ 38 segments, RC 8.7 ns at code 12
 
 * Cint copy, half size
-xcf   rc vss  sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95   $ 0.385 * Cnom
-xc0a  rc u0   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57     $ unit 0.00925 * Cnom
-xc1a  rc u1   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc1b  rc u1   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc2a  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc2b  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc2c  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc2d  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3a  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3b  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3c  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3d  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3e  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3f  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3g  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc3h  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4a  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4b  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4c  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4d  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4e  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4f  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4g  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4h  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4i  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4j  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4k  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4l  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4m  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4n  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4o  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
-xc4p  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.57 l=1.57
+xcf   rc vss  sky130_fd_pr__cap_mim_m3_1 w=10.19 l=10.19   $ 0.335 * Cnom
+xc0a  rc u0   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655   $ unit 0.0101 * Cnom
+xc1a  rc u1   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc1b  rc u1   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc2a  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc2b  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc2c  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc2d  rc u2   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3a  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3b  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3c  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3d  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3e  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3f  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3g  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc3h  rc u3   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4a  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4b  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4c  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4d  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4e  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4f  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4g  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4h  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4i  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4j  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4k  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4l  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4m  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4n  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4o  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
+xc4p  rc u4   sky130_fd_pr__cap_mim_m3_1 w=1.655 l=1.655
 
 * Trim switches, on the ground side
 xsw0  u0 t0 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 1 unit, ron well under 1/(2 pi f C)

@@ -175,3 +175,194 @@ was reported.
      - A configuration of kind analog for the drawn core, with DRC and LVS,
        whose extracted netlist the loop and convert benches load.
      - not built yet (the core is drawn in a later step)
+
+3 Review of the first circuit
+-----------------------------
+
+The first circuit was reviewed against the corners, the locked rows and the
+timing of the macro. Each case below was found in the netlists, the
+waveforms or the benches of that circuit. The last column names the run
+that covers the case now. Figures are from the schematic unless marked
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The trimmed LSB moves +14.94 % at slow_hot and -7.55 % at fast_cold,
+       and +27.2 % on ff at 125 C and 1.7 V with low R and C. 61 % of Va
+       falls across the pair's own Vgs (gm*R about 1.2 per side), and at
+       the top of the step the pair's gate sits 0.40 V above its drain at
+       slow_hot.
+     - high
+     - Each part was measured first (doc/failures.rst 6.2). The pair is 20
+       fingers of 4/0.5 per side in moderate inversion on one w 1 l 1
+       segment (gm about 2.8 times 1/R), the tails are l 1 and the headroom
+       resistor is halved, so the pair keeps 190 mV over Vdsat at every
+       corner. The loads are 8/2 units and the OTA has 5 dB more gain.
+       Design runs read +7.0 % at slow_hot and -3.1 % at fast_cold. The aim
+       of 6 % and the 4 % stretch row are not reached.
+     - convert at every corner (lsb_drift, lsb_drift_stretch)
+   * - 2
+     - After a long reset the OTA outputs sit up to 106.8 mV off v_cm
+       (slow_cold, one of three samples). The CMFB sense node and both
+       outputs are tied to v_cm in reset, so the common-mode loop is open
+       and the OTA's common-mode current moves v_cm itself.
+     - high
+     - The CMFB senses through 1.2 MOhm in parallel with its capacitors and
+       stays closed in every state, with a dc servo that integrates the
+       sense error on 1 pF. The reset only shorts the outputs.
+     - idle at every corner over three samples (-12.2 to 5.7 mV over ten
+       samples in a design run); loop (every state and swing)
+   * - 3
+     - The transfer is not odd about zero: at tt +2.4 ns reads 246 and
+       -2.4 ns reads 8, and the held output is +492.4 and -496.2 mV for
+       +1.6 and -1.6 ns. At slow_cold the codes step about 3 LSB through
+       zero.
+     - medium
+     - Most of the difference at tt was numerical: with reltol 1e-4 the
+       held output at +-2.4 ns is +737.63 and -737.74 mV (make converge).
+       What remains is a term in the Gm cell, whose second step meets a
+       device at I_t - I_sig with a slower source node. A lower ratio of
+       I_sig to the tail current and the stronger degeneration leave it at
+       0.2 LSB at tt and 0.5 LSB at slow_cold in benches/frontend.sp, where
+       intervals from -0.2 to +0.2 ns rise monotonically at both corners.
+     - small (nine intervals from -0.2 to +0.2 ns, codes must rise, project
+       row zero_monotonic at tt and slow_cold); benches/frontend.sp
+   * - 4
+     - transfer_line at tt sits exactly at its 2 LSB limit.
+     - medium
+     - The sign-dependent and numerical parts above are gone, and the trim
+       picks from a finer bank end at tt. Design runs read 1 LSB.
+     - convert at tt (transfer_line)
+   * - 5
+     - Codes depend on the time step: 177 and 176 for +1 ns between 0.5 ns
+       and 20 ps steps.
+     - medium
+     - `make converge` compares the held output of the nine intervals at the
+       CI settings with a 20 ps step and reltol 1e-4. It moved by up to
+       0.95 LSB, and reltol, not the step, set it. Every simulation now runs
+       with reltol 1e-4, which leaves 0.03 LSB at the same cost.
+     - make converge (recorded in doc/failures.rst 5.7)
+   * - 6
+     - One conversion costs 25 to 35 CPU s, so mismatch and extracted runs
+       do not fit CI.
+     - medium
+     - The Gm cell's 144 unit instances are merged into 31 devices after
+       sampled offset sigmas of both forms agreed (0.847 and 0.744 mV over
+       60 samples, within the sampling spread). The tester uses KLU. The
+       extracted blocks are simulated with their fingers merged back
+       (alctac/fingers.py), because Magic writes one device per finger.
+       The result is in the README.
+     - convert prints CPU s per conversion
+   * - 7
+     - The loop bench prints no figure of the OTA's dc gain or of the
+       integrator's gain error, which drive the LSB drift.
+     - low
+     - The loop bench prints ota_dc_gain_db, its least value over the
+       output swing, and integrator_gain_error_pct at every corner.
+     - loop
+   * - 8
+     - The loop bench runs transfer with stop low, which the macro never
+       does, omits the hold state and holds the outputs at v_cm only.
+     - medium
+     - Transfer runs with stop high, the hold state is added for both loops,
+       and every state outside reset also runs at +0.375 and -0.375 V per
+       side. Each row takes the least margin.
+     - loop
+   * - 9
+     - The noise bench converts with 20 ps at trim code 12 on every corner,
+       while a trimmed slow die sits near code 1, and its windowed part
+       counts the OTA's flat output noise that the reset and sampling parts
+       hold already.
+     - medium
+     - The bench picks the trim code at 27 C from its own held output, as
+       the first trim step does, measures the LSB at the corner, and counts
+       only the part of the output spectrum that grows as 1/f^2 over the
+       window.
+     - noise; tests/test_noise.py
+   * - 10
+     - benches/startup.sp shows one trajectory with ibias present before the
+       supply, and holds the tail current only above 1 uA.
+     - medium
+     - Three copies start from a supply ramp, from a bias core held at zero
+       current and from a late ibias. Each must end within 1 % of the dc
+       operating point of a fourth copy (project row
+       startup_operating_point).
+     - startup
+   * - 11
+     - The trim range is used up: slow dies trim to code 1 of 0 to 31 and
+       the fast die to 28, and a Gm that follows 1/R widens the spread to
+       16.8 to 26.8 ps at code 16.
+     - medium
+     - The bank covers 0.673 to 1.299 of nominal in steps of 2.02 %
+       (extracted), so tt trims near code 14, the fast dies to 23 to 26 and
+       the slow dies near code 4. The window copy keeps the same ratio.
+     - trim at tt, slow_hot and fast_cold over five samples
+       (trim_lsb); tests/test_trim.py
+   * - 12
+     - benches/power.sp counts ibias twice with a typed value, and the
+       logic draws nothing in d_cosim.
+     - low
+     - ibias is counted once, in the vdd pin. The logic is added as an
+       estimate from the flip-flop count of a Yosys synthesis and the kit's
+       clock energy of a dfrtp_1.
+     - power; tests/test_power.py
+
+4 Review of the changed plan
+----------------------------
+
+The changes of section 3 to the common-mode loop, the front end's levels
+and degeneration and the trim range were reviewed before they were taken
+into the plan, by a reviewer who had no part in them and read only the
+specification, the first plan and a description of the three changes. The
+reviewer worked cases by arithmetic and with small test structures of kit
+devices at the corners, and did not build the design. No fault breaks a
+binding row. Two were reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The drift was budgeted from the resistor alone (+3.5 % at 125 C). In
+       a test structure of the pair on its constant-gm bias, the signal
+       current falls 4.8 % from 27 to 125 C, because the share of Va across
+       the resistors falls too. With the trim's half step the worst
+       trimmed LSB is +6.7 %, so the 8 % row keeps 1.3 points. The bias
+       current moves 0.91 to 1.14 times over temperature, not the 0.67 to
+       1.5 of the first plan.
+     - low
+     - The drift is budgeted with the resistor share. The convert bench at
+       slow_hot is the case that covers it.
+     - convert at slow_hot (lsb_drift)
+   * - 2
+     - The dc servo of the CMFB was stated to move each sink by +-0.2 mA.
+       It can add 0.2 mA but remove only the 0.1 mA share of cmc, and only
+       by starving the fast path's mirror. No corner was found that needs
+       more than -0.1 mA.
+     - low
+     - The range is stated as +0.2 and -0.1 mA per side. The idle bench
+       over mismatch at every corner shows the loop in range.
+     - idle (three samples at every corner)
+
+The reviewer found the trim range sound (the slow die needs code 2.9 and
+the fast die 25.9 of the bank's nominal values, with 7 % and 8 % left for
+mismatch), the degeneration figures and the power consistent, and the
+common-mode loop closed in every state with the servo recovering from 0 V
+in about 1 us. The reviewer did not check the OTA's margins, the tails'
+headroom over v_init, mismatch, noise or settling, which the benches cover.
+The reviewed bank covered 0.724 to 1.350 of nominal. It was moved down to
+0.673 to 1.299 afterwards, when the extracted Gm cell raised every LSB by
+about 5 %, and that move was not reviewed.

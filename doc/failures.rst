@@ -61,6 +61,59 @@ virtual ground to read their currents, so they are not kept as benches.
     source node coupling back through Cgs. Both channels are identical, so
     it acts as a matched delay, and the window allows for it. Not fixed.
 
+2.7 Half of Gm set by the transistors
+    In benches/frontend.sp the Gm pair (20 units of 2/1 per side at the bias
+    unit's gm of 1/Rs, Rs 8.5 segments) carried 61 % of the level-shifter step
+    across its own Vgs: the signal current was 0.386 of Va over one segment at
+    tt. It fell 7 % against 1/R from 27 to 125 C on the slow die and 15 % at
+    ff, 125 C and 1.7 V. The pair is now 20 fingers of 4/0.5 per side in
+    moderate inversion, biased from a constant-gm core of the same unit on
+    6.5 segments of l 1 um, so gm is about 2.8 times 1/Rdeg. The share of Va
+    across the degeneration is 0.620 to 0.635 at every corner.
+
+2.8 Pair at the triode edge at 125 C
+    With the gate at v_init + Va the pair kept only 19 mV above Vdsat at ff,
+    125 C and 1.7 V, because v_init rose with the I*R of the headroom
+    resistor while v_vg fell. The tails are now l 1 um (Vdsat 0.1 V lower),
+    the headroom resistor is 4 segments instead of 8 and the moderate-inversion
+    pair has a Vdsat near 0.11 V. The pair keeps 190 mV or more and the tails
+    62 mV or more at every corner and at that crossing.
+
+2.9 Signal current lost to the load conductance at 125 C
+    The virtual grounds swing about 0.1 V differentially while the OTA
+    supplies Cint, and the output switches add their drop, so the two drains
+    differ by 0.19 V. The lvt loads of 2/1 turned that into 17 uA of the
+    150 uA differential current at slow_hot against 7 uA at 27 C. Loads of
+    8/2 cut it to 3.7 uA.
+
+2.10 v_vg pulled low by the hold loop
+    The larger unit current (14 uA at tt) of the new pair unit left the v_vg
+    follower 11 uA instead of 15 uA and moved v_vg 47 mV down at slow_hot.
+    The source is now 29 uA.
+
+2.11 Sign-dependent term in the transfer
+    The held output followed a * T + b * sign(T) for |T| above 0.5 ns, with
+    b 4.2 mV at tt (0.7 LSB) in the first design. The integrated Gm charge
+    shows the same b, so it is in the Gm cell, not the integrator. The second
+    step meets a device at I_t - I_sig, whose source node settles slower than
+    that of the device the first step drives from I_t, so its transition
+    delivers more charge than the first takes. The release of the reset is not
+    involved: steps moved 0.37 ns later gave the same b. A lower I_sig / I_t
+    and the stronger degeneration leave b at 1.2 mV (0.2 LSB) at tt and
+    3.1 mV (0.5 LSB) at slow_cold, and the transfer is monotonic and odd.
+
+2.12 Step gap error from the time step
+    At slow_cold with a 20 ps maximum step, intervals of 0.04 to 0.2 ns gave
+    steps 3 to 9 ps further apart than the edges. With a 2 ps maximum step
+    the gap equals the interval to 0.1 ps at every stage of the timing block,
+    so the error is numerical. benches/frontend.sp runs with a 5 ps maximum
+    step. Note that the whole-circuit benches run with a 0.5 ns maximum step.
+
+2.13 Saved vectors dropped by reset
+    In an ngspice control loop, reset clears the save list, so every vector
+    was saved and instance parameters such as @m...[vdsat] read the last time
+    point. The save lines come after reset in benches/frontend.sp.
+
 3 Integrator
 ------------
 
@@ -99,6 +152,38 @@ corners, with stand-ins for the Gm cell and the CDAC.
     to 0.07 V and saturated the pair. Chokes now hold the operating point
     that reset leaves, and every state but reset must cross 0 dB or the bench
     prints -999.
+
+3.8 Common mode stored at the release of a long reset
+    In reset the common-mode loop was open, because the outputs and the
+    CMFB sense node were tied to v_cm. The OTA's common-mode current then
+    flowed into v_cm, which moved v_cm itself by up to 140 mV, and the
+    release stored the result (106.8 mV at slow_cold in the idle bench).
+    The CMFB now senses through 1.2 MOhm in parallel with its capacitors and
+    stays closed in every state. The reset only shorts the outputs.
+
+3.9 Fast CMFB too weak once closed
+    At about 0.6 mA/V per side the OTA's common-mode current error left
+    -146 to +25 mV without mismatch. In one slow_cold sample the outputs
+    stuck at 0.3 V, because the PMOS sources gave 0.51 mA and the CMFB ran
+    out of range. A dc servo now integrates the sense error on 1 pF and
+    moves the CMFB share.
+
+3.10 Servo out of range
+    The first servo (20 uA) saturated and left 41.9 mV in one fast_cold
+    sample and 34.5 mV in one slow_hot sample out of ten. The fixed sink
+    share went back to 0.2 mA and the servo current was doubled to 40 uA.
+
+3.11 Loop bench pulled v_cm
+    The output chokes of benches/loop.sp went to v_cm, so the OTA's
+    common-mode current loaded the v_cm follower (0.65 V at tt in one
+    operating point). One choke now sets only outp - outn. benches/noise.sp
+    had the same chokes and a choke on the sense node, which railed the new
+    servo at slow_hot and slow_cold. It now uses the same single choke.
+
+3.12 DC gain set by the folding sources
+    At L 0.25 their output conductance was 0.41 mS at tt and 0.59 mS at
+    125 C, which put the output resistance at only 45 to 89 kOhm. L 0.5 at
+    W 720 gives 5 dB more gain for 4 degrees less phase margin.
 
 4 CDAC, comparator and sar_ctrl
 -------------------------------
@@ -165,3 +250,218 @@ around the comparator, at the named corners.
     10 ps, far below the 20 ps bridge delays and the 20 ns clock, reports
     them in the bench output, and still fails on a larger one or any other
     error.
+
+5.4 A second transient in one ngspice run
+    To save the parse time of each trim step, one run altered the edge
+    sources and ran a second transient. The co-simulated sar_ctrl kept its
+    Icarus state and time from the first transient, and the second one read
+    code 255 with a lost pulse in every clk cycle. Every tester call stays
+    one ngspice run.
+
+5.5 Most of the fixed cost is subcircuit expansion
+    rusage of one conversion at tt showed 10.2 s of subcircuit and parameter
+    expansion, 2.4 s of parsing and 25.4 s of analysis, of which 16.4 s was
+    device evaluation. The kit's model files alone expand in 0.01 s, so the
+    expansion cost grows with the number of device instances, about 850
+    transistors and 200 capacitors. The KLU solver cut the analysis from
+    31.6 to 27.7 CPU s for the same codes, and the tester uses it.
+
+5.6 Start-up measure with nothing to find
+    At ss with low resistors and capacitors, 125 C and 1.7 V, the tail
+    current of benches/startup.sp rose to its final value without crossing
+    1.01 times it, so that measure found nothing and the run was void. Both
+    settling bounds are now allowed to find nothing, since a current that
+    approaches from one side never crosses the other bound.
+
+5.7 Held output depends on the time step
+    `make converge` compares the held differential integrator output of
+    the nine intervals at tt (trim_cint 12) between the settings that CI
+    used (maximum step 0.5 ns, default reltol 1e-3) and a 20 ps maximum
+    step with reltol 1e-4. Before the change below the output moved by up
+    to 0.95 LSB (+0.39, +0.37, +0.34, +0.19, 0, +0.12, +0.95, -0.03 and
+    +0.06 LSB from -2.4 to +2.4 ns), and the transfer looked less steep for
+    positive intervals than for negative ones. Three more runs of the same
+    intervals, each against the 20 ps result, showed that the tolerance and
+    not the step sets it: a 0.1 ns step with reltol 1e-3 left 0.95 LSB and a
+    50 ps step 0.97 LSB, while a 0.5 ns step with reltol 1e-4 left 0.03 LSB
+    at 333 CPU s for the nine conversions, the same cost as the 0.1 ns
+    step. Every simulation now runs with reltol 1e-4.
+
+6 Corners and mismatch
+----------------------
+
+6.1 Zero code drifts with the offset
+    The trim bench at slow_cold over five samples read zero-interval errors
+    of +4, +1, -2, -5 and 0 LSB after each sample's trim at 27 C. The
+    pre-trim offsets of those samples were +11, +7, -4, -9 and -5 LSB, so
+    the offset moves by about half of itself between 27 C and slow_cold.
+    Sample 4 was converted again with its nodes saved. At 27 C its zero
+    interval read 128, and at slow_cold 123, with +1.6 and -1.6 ns moving
+    by the same amount, so the whole transfer shifts. Of the 24 mV more
+    negative held output at slow_cold, 16.6 mV is already there in reset,
+    before the first edge (-11.0 mV at 27 C, -27.6 mV at slow_cold), and
+    7.4 mV is integrated in the window. So the reset does not clear the
+    output difference. A likely path, not confirmed yet, is the Gm cell's
+    offset current, which flows into the virtual grounds through the reset
+    switches while the reset is on. The step
+    skew between the two channels moved by 5 ps. Design decks of the Gm
+    cell alone over 16 seeds give a static offset of 3.3 LSB sigma that
+    moves by 5 % between 27 C and -40 C, and the step paths of the timing
+    block over 12 seeds a skew of 24 ps sigma (1.2 LSB) that moves by up to
+    8 ps over temperature. Not fixed yet.
+
+6.2 LSB drift by part
+    The trimmed LSB moved +14.94 % at slow_hot and -7.55 % at fast_cold in
+    the first circuit. Each part was measured at the corners before any
+    change. The tables below give the first circuit, then the present one.
+    The front end was measured with benches/frontend.sp (held output at
+    +2.4 ns, 20 ps maximum step), the OTA and the integrator with
+    benches/loop.sp, and the CDAC with benches/cdac_gain.sp, all on the
+    schematic. Drift is the change against 27 C on the same process, where
+    the trim holds.
+
+    The first table gives the front end of the first circuit. Gm*R is the
+    signal current per side per volt of Va times one degeneration segment.
+
+    ============  =======  ======  ======  ==========  ===========
+    Corner        Va (mV)  Gm*R    vs 27C  drift       pair margin
+    ============  =======  ======  ======  ==========  ===========
+    tt            259.9    0.386   1       (27 C)      295 mV
+    slow_hot      266.0    0.361   0.929   +13.1 %     206 mV
+    slow_cold     263.6    0.392   1.009   -2.1 %      506 mV
+    fast_cold     253.0    0.390   1.057   -7.7 %      360 mV
+    ff 125C 1.7V  253.9    0.312   0.847   +25 %       19 mV
+    ============  =======  ======  ======  ==========  ===========
+
+    The second table gives the front end after the change (segments of
+    w 1 l 1, 5 ps maximum step). The share is the part of the step that
+    falls across the degeneration.
+
+    ============  =======  ======  ======  ==========  ===========  ======
+    Corner        Va (mV)  Gm*R    vs 27C  drift       pair margin  share
+    ============  =======  ======  ======  ==========  ===========  ======
+    tt            242.0    0.306   1       (27 C)      369 mV       0.630
+    slow_hot      248.7    0.299   0.962   +5.3 %      250 mV       0.633
+    slow_cold     245.2    0.311   1.003   -0.8 %      505 mV       0.631
+    fast_cold     235.1    0.304   1.016   -2.1 %      442 mV       0.626
+    ff 125C 1.7V  239.3    0.288   0.962   +5.9 %      190 mV       0.620
+    ============  =======  ======  ======  ==========  ===========  ======
+
+    The OTA and the integrator are given below as dc gain at v_cm, least
+    dc gain over +-0.375 V per side, and the integrator's gain error
+    against the ideal Cint, for the first circuit and the present one.
+
+    ============  ========================  ========================
+    Corner        first circuit             present
+    ============  ========================  ========================
+    tt            49.2 / 48.0 dB, -0.52 %   54.2 / 52.7 dB, -0.34 %
+    slow_hot      48.9 / 44.7 dB, -0.52 %   53.1 / 47.0 dB, -0.35 %
+    slow_cold     53.4 / 52.0 dB, -0.31 %   57.4 / 55.7 dB, -0.51 %
+    fast_cold     47.5 / 46.9 dB, -0.67 %   53.8 / 53.1 dB, -0.39 %
+    ff 125C 1.7V  41.6 / 39.7 dB, -1.40 %   48.5 / 44.4 dB, -0.74 %
+    ss 27C 1.8V   51.8 / 50.4 dB, -0.36 %   55.9 / 54.2 dB, -0.25 %
+    ff 27C 1.8V   45.0 / 44.0 dB, -0.89 %   51.6 / 50.3 dB, -0.51 %
+    ============  ========================  ========================
+
+    The CDAC with the comparator as its load gives, in codes per volt at
+    its input (160 ideal): 154.57 at tt, 151.14 on ss at 27 C and 1.8 V,
+    151.46 at slow_hot, 150.73 at slow_cold, 158.76 on ff at 27 C and 1.8 V,
+    158.51 at fast_cold and 158.99 on ff at 125 C and 1.7 V. It follows the
+    capacitor corner and moves by 0.3 % or less with temperature, so its
+    share of the drift is small. The front end carried most of the drift.
+    With the changes of 2.7 to 2.10 and 3.12 the whole macro reads +7.0 %
+    at slow_hot and -3.1 % at fast_cold in the convert bench. What is left
+    at slow_hot is the resistor's own +3.5 %, about 1.8 % from the front
+    end and about 1.7 % from the CDAC and the integrator.
+
+6.3 Trim range used up
+    The first trim bank covered 0.77 to 1.34 of the nominal Cint. Once Gm
+    followed 1/R, the pre-trim LSB at code 16 spread from 16.8 ps on the
+    fast die to 26.8 ps on the slow die, and with the extracted Gm cell
+    (its gate step 3.6 % lower) the fast die trimmed to code 23 to 25 and
+    the slow die was due near code 1. The bank now covers 0.673 to 1.299
+    of nominal in steps of 2.02 % (extracted, 431.5 to 833.5 fF), so the
+    tt die trims near code 14 and the slow and fast dies keep three codes
+    or more at each end. The window copy in the timing block keeps the same
+    ratio of fixed part to unit.
+
+6.4 v_vg collapsed on one slow die
+    In a whole run of signoff/alctac.toml, sample 2 of the trim bench at
+    slow_hot (ss with high R and C, trimmed at 27 C and 1.8 V) read an LSB
+    of 50 ps at code 16, half the gain of its neighbours. Its nodes showed
+    v_vg at 0.785 V instead of about 1.1 V and the OTA outputs near 1.2 V
+    in reset. The Gm cell's common-mode current error flows into v_vg in
+    reset and after the window, and on this sample it took more than the
+    29 uA that the v_vg source supplied, less the 14 uA of the hold loop.
+    The source now gives 60 uA. The same sample then trimmed to code 6 and
+    20.13 ps, and v_vg sat at 1.18 V.
+
+6.5 Zero code at slow_cold over mismatch
+    With the circuit of section 2 and the closed common-mode loop, the trim
+    bench at slow_cold read zero-interval errors of +4, +2, +1, -2 and -4 LSB
+    on its five samples, whose pre-trim offsets were -13, -7, -3, +5 and
+    +10 LSB, and at slow_hot -2, -1, 0, 0 and +1 LSB. The offset still moves
+    by about a third of itself between 27 C and slow_cold (see 6.1). The
+    locked row zero_code_mismatch is judged at tt alone by signoff, so the
+    project row zero_code_corners holds the same figure at every corner. It
+    is not met at slow_cold.
+
+7 Layout and extraction
+-----------------------
+
+The runs below are `signoff run` on the configurations of the drawn blocks
+and the loop bench with their extracted netlists.
+
+7.1 Trim unit off the grid
+    A unit of 2.283 um cannot be drawn on the 5 nm grid. The units are drawn
+    on the grid and sized against the extracted bank.
+
+7.2 Via cuts of 0.205 um
+    Snapping both corners of a box apart gave 252 bad via3 cuts and Magic's
+    MiM contact width error. Boxes now snap the corner and the size apart.
+
+7.3 Extracted Cint 8.5 % high
+    Magic counted met4 over capm as wiring capacitance on top of the device,
+    20.9 fF on one 15.55 um MIM. Contacting the MIMs along one via column
+    cut this to 2.6 fF, and the fixed part and the units were resized so
+    that the extracted bank has the intended values.
+
+7.4 Uneven trim steps
+    Adjacent bit lines coupled 16.8 fF (p3 to p4), so the steps depended on
+    the code. Grounded shields between the lines bring it to about 4 fF.
+    The worst step is then 0.72 of the mean at fast_cold.
+
+7.5 Shorts and opens found by LVS
+    vg and out source lines overlapped on met2, and a vss spine lay on the
+    p3 side run. In the mirrored Gm cell, tracks did not reach spines that
+    lay over the rows (42 layout nets against 22), and fixed tap contacts
+    clashed with pads of the same net. Each was redrawn.
+
+7.6 Gm inputs and outputs unbalanced
+    The first Gm layout ran every track to spines on one side, so d1 and d2
+    carried 108 and 122 fF and the inputs met vbp by 6.1 and 0.7 fF. The
+    extracted loop run showed an hs and ls step imbalance of 0.55 %. The
+    cell is now drawn as a left half and its mirror image with the paired
+    nets swapped, and the imbalance is 0.014 %.
+
+7.7 A symmetry row that could not see the layout
+    The first Gm row was a dc operating point, where wiring capacitance has
+    no effect, so it read about 1e-7 %. The bench now steps each gate
+    through the real level shifters and reads the output current 4 ns
+    later.
+
+7.8 Extracted wiring far above the estimates
+    The OTA's folding nodes carry 205 fF each against the 10 fF estimated,
+    and the CMFB sense node 51.5 fF against 3 fF. The common-mode phase
+    margin at tt falls from 92.6 to 73.3 degrees with the extracted
+    netlists, and the extracted Gm cell lowers the gate step by 3.6 % and
+    the integrated charge by 6.5 %, which the Cint trim absorbs.
+
+7.9 One device per finger
+    Magic writes every finger as a device, so the extracted OTA holds 259
+    transistors against 27 in its schematic, and a conversion with the
+    extracted OTA and CMFB cost 42 to 51 CPU s against 19 with their
+    schematics. alctac/fingers.py merges the fingers that share model,
+    gate, bulk, length and the pair of drain and source nets back into one
+    device with nf fingers and keeps every extracted capacitance, and the
+    benches of signoff/alctac.toml simulate that netlist.

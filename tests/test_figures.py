@@ -108,3 +108,16 @@ def test_held_difference_falling_or_garbled_raise():
         figures.held_difference_lsb(intervals, [-0.3, 0.0, 0.3], [-0.3, float("nan"), 0.3])
     with pytest.raises(figures.ReadingError):
         figures.held_difference_lsb(intervals, [-0.3, 0.0], [-0.3, 0.0, 0.3])
+
+
+def test_falling_steps_counted_in_interval_order():
+    intervals = [-0.2, -0.02, 0.0, 0.02, 0.2]
+    assert figures.falling_steps(intervals, [118, 127, 128, 129, 138]) == 0
+    assert figures.falling_steps(intervals, [118, 127, 127, 129, 138]) == 0
+    assert figures.falling_steps(intervals, [118, 128, 127, 129, 138]) == 1
+    assert figures.falling_steps(intervals[::-1], [138, 129, 128, 127, 118]) == 0
+    assert figures.falling_steps(intervals, [138, 129, 128, 127, 118]) == 4
+    with pytest.raises(figures.ReadingError):
+        figures.falling_steps(intervals, [118, 127, 128, 129])
+    with pytest.raises(figures.ReadingError):
+        figures.falling_steps(intervals, [118, 127, 300, 129, 138])

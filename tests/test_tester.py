@@ -127,7 +127,7 @@ def test_unloaded_logic_fails():
 
 def test_deck_step_limit_options_and_held_outputs():
     plain = tester.deck([1.0], 12, 0, "h", "n", 1.8)
-    assert f"0 {tester.TMAX_NS}n" in plain and "held.txt" not in plain and ".options" not in plain
+    assert f"0 {tester.TMAX_NS}n" in plain and "held.txt" not in plain and ".options reltol" not in plain
     fine = tester.deck([1.0], 12, 0, "h", "n", 1.8, tmax_ns=0.02, options="reltol=1e-4", held=True)
     assert "0 0.02n" in fine and ".options reltol=1e-4" in fine
     assert "wrdata held.txt v(xdut.outp) v(xdut.outn)" in fine

@@ -26,12 +26,22 @@ class ModelDie:
                 for t in intervals_ns]
 
 
-@pytest.mark.parametrize("rc", [0.75, 0.9, 1.0, 1.1, 1.27])
+# The bank covers R * C from 0.77 to 1.49 of nominal. The fast die sits at
+# about 0.84 and the slow die at 1.34.
+@pytest.mark.parametrize("rc", [0.8, 0.9, 1.0, 1.1, 1.27, 1.34, 1.45])
 def test_trimmed_lsb_within_two_percent(rc):
     die = ModelDie(rc=rc)
     result = trim.run(die)
     assert abs(die.lsb_ps(result.trim_cint) / 20.0 - 1) < 0.02
     assert abs(result.trimmed_lsb_ps / 20.0 - 1) < 0.02
+
+
+def test_die_beyond_the_bank_ends_at_the_top_code():
+    die = ModelDie(rc=0.75)
+    result = trim.run(die)
+    assert result.trim_cint == 31
+    assert result.trimmed_lsb_ps == pytest.approx(die.lsb_ps(31), rel=0.01)
+    assert result.trimmed_lsb_ps < 20.0 * 0.98
 
 
 def test_pretrim_lsb_reported_at_start_code():

@@ -11,9 +11,10 @@ integrator reset and both level-shifter presets, and each capture steps its
 capacitive level shifter by Va, a capacitor ratio of vref, after a matched
 delay. A source-degenerated NMOS Gm cell turns the difference of the two
 level-shifter outputs into a current, and a folded-cascode OTA with the trimmed
-Cint in feedback integrates it. An RC window of the Gm's resistor segments and
-a copy of the Cint bank stops the integration about 7 ns after the first edge,
-so the held output is proportional to the interval. An 8-bit differential
+Cint in feedback integrates it. Its common-mode loop stays closed in every
+state, and the reset only clears Cint. An RC window of the Gm's resistor
+segments and a copy of the Cint bank stops the integration about 7 ns after the
+first edge, so the held output is proportional to the interval. An 8-bit differential
 CDAC samples it and a StrongARM comparator resolves it under the control of
 sar_ctrl, which is SystemVerilog run inside ngspice through d_cosim.
 
@@ -96,15 +97,36 @@ and one output vector).
 
 | Block         | Contents |
 |---------------|----------|
-| timing        | kit flip-flops capture the edges; twin NOR gates release the presets and the integrator reset together; two dlygate4sd3_1 per side delay each step; an RC window of 26 res_high_po segments and a half-size copy of the Cint bank ends the integration |
-| level_shifter | per side, a cap_mim_m3_1 divider stepped by an inverter supplied from vref (Va 0.249 V at tt), preset to v_init |
-| gm_cell       | NMOS pair with split tails and res_high_po degeneration, loads biased from an in-cell replica, neutralization capacitors, steering switches |
+| timing        | kit flip-flops capture the edges; twin NOR gates release the presets and the integrator reset together; two dlygate4sd3_1 per side delay each step; an RC window of 38 res_high_po segments and a half-size copy of the Cint bank ends the integration |
+| level_shifter | per side, a cap_mim_m3_1 divider stepped by an inverter supplied from vref (Va about 0.23 V at tt), preset to v_init |
+| gm_cell       | NMOS pair of 20 fingers of 4/0.5 per side in moderate inversion on one res_high_po segment per side (gm about 2.8 times 1/R), split tails, low-Vt loads biased from an in-cell replica, neutralization capacitors, steering switches. Drawn |
 | bias          | constant-gm cell on res_high_po segments started from ibias; v_init, v_vg, buffered v_cm; currents for the OTA and the CMFB |
-| ota           | fully differential folded cascode with NMOS inputs and low-Vt reset switches |
-| cmfb          | capacitive sensing into a node reset to v_cm, one low-Vt pair; the reset ties both outputs to v_cm |
-| trim_bank     | per side, 0.493 pF fixed and 31 units of 11.84 fF in binary groups, switched on the virtual-ground side |
+| ota           | fully differential folded cascode with NMOS inputs and low-Vt reset switches, 54 dB at tt. Drawn |
+| cmfb          | outputs sensed through 1.2 MOhm in parallel with 50 fF, one low-Vt pair into the OTA sinks and a dc servo on 1 pF; the reset only shorts the outputs. Drawn |
+| trim_bank     | per side, a fixed cap_mim_m3_1 and 31 units in binary groups, 0.673 to 1.299 of the nominal Cint of 641.6 fF in steps of 2.02 % (extracted), switched on the virtual-ground side. Drawn |
 | cdac          | 8-bit split differential array of 2 um cap_mim_m3_1 units with a 5-bit offset section, low-Vt transfer gates |
 | comparator    | StrongARM with a NOR latch, strobed on the falling clk edge |
+
+The Gm cell, the OTA, the CMFB and the trim bank are drawn by
+layout/core.py with the matching each needs: the Gm cell as a left half and
+its mirror image, with its input, tail and load fingers interleaved
+common-centroid between dummies; the OTA's input pair and mirrors
+interdigitated; the CMFB pairs split and matched; the trim bank's MIM units in
+a common-centroid array inside a ring of shorted dummies. Every port is
+labelled on metal in the top cell. The sizes below are from signoff's LVS of
+each block.
+
+| Block     | Size (um)       | Area (um2) |
+|-----------|-----------------|------------|
+| gm_cell   | 68.42 x 183.46  | 12,552     |
+| ota       | 92.64 x 163.06  | 15,106     |
+| cmfb      | 63.25 x 223.78  | 14,154     |
+| trim_bank | 93.53 x 50.54   | 4,738 (two in the macro) |
+
+The drawn core takes 51,288 um2 in all, against the 50,000 um2 planned.
+
+![gm_cell](doc/layout_gm_cell.png) ![ota](doc/layout_ota.png)
+![cmfb](doc/layout_cmfb.png) ![trim_bank](doc/layout_trim_bank.png)
 
 ## 5 Production trim
 
@@ -114,7 +136,7 @@ takes a tester object, so the same code drives ngspice or a production tester.
 1. With trim_offset 0 and trim_cint 16, convert +1.6 ns and -1.6 ns, each
    averaged over N conversions (N is 1 in simulation, which has no noise).
 2. Estimate the LSB as 3.2 ns over the difference of the two codes.
-3. Choose the trim_cint whose nominal Cint (0.77 + 0.0185 x code of the
+3. Choose the trim_cint whose nominal Cint (0.673 + 0.0202 x code of the
    nominal) brings the LSB closest to 20 ps. Measure there and at the
    neighbouring code on the side of the error, fit the LSB against the code,
    and keep the code closest to 20 ps.
@@ -129,36 +151,54 @@ error.
 ## 6 Verification
 
 The benches below produce the figures that signoff holds to the
-specification at the typical, slow and fast corners. The convert, trim and
-abnormal benches are Python commands (alctac/benches.py) that run whole-circuit
-transients through alctac/tester.py, with the production trim of
-alctac/trim.py as the procedure; the others are plain ngspice decks in
-benches/.
+specification at the typical, slow and fast corners. The convert, trim,
+small and abnormal benches are Python commands (alctac/benches.py) that run
+whole-circuit transients through alctac/tester.py, with the production trim
+of alctac/trim.py as the procedure. The others are plain ngspice decks in
+benches/. Every simulation runs with reltol 1e-4, because the default moved
+the held integrator output by up to 0.95 LSB against a 20 ps step
+(doc/failures.rst 5.7).
 
 | Bench    | What it runs | Figures |
 |----------|--------------|---------|
 | convert  | trim at 27 C and 1.8 V on the corner's process, then zero and nine intervals at the corner | line_error_lsb, fit_residual_lsb, lsb_error_pct, zero_error_lsb |
-| trim     | the production trim at 27 C and 1.8 V, over five mismatch samples | lsb_error_pct, pretrim_lsb_ps |
-| noise    | .noise of the front end in its integrating state and of each sampling switch in its on state, plus the comparator | precision_lsb |
-| loop     | .ac loop gain of the OTA and of the common-mode loop in each state, with the real Gm cell and CDAC around them | phase_margin_deg, cm_phase_margin_deg |
-| startup  | supply ramp from zero | settle_us, tail_ua |
-| power    | ten back-to-back conversions at 4 MS/s | power_mw, valid_count, lost_count |
+| trim     | the production trim at 27 C and 1.8 V over five mismatch samples, then a zero interval at the corner with each sample's trim and offset word | lsb_error_pct, pretrim_lsb_ps, zero_error_lsb |
+| small    | nine intervals from -0.2 to +0.2 ns at the nominal trim | falling_steps |
+| noise    | the trim code chosen at 27 C from the held output, then .noise of the front end in its integrating state and of each sampling switch in its on state, plus the comparator, in the LSB that the same run measures | precision_lsb |
+| loop     | .ac loop gain of the OTA and of the common-mode loop in reset, integrating, hold and transfer, each also at +-0.375 V per side, with the real Gm cell and CDAC around them | phase_margin_deg, cm_phase_margin_deg, ota_dc_gain_db, integrator_gain_error_pct |
+| startup  | a supply ramp, a bias core held at zero current and a late ibias, against the dc operating point | settle_us, tail_ua, tail_ratio |
+| power    | ten back-to-back conversions at 4 MS/s; the logic is added as an estimate from its 43 flip-flops | power_mw, valid_count, lost_count |
 | abnormal | simultaneous edges, a lone hs edge, a lone ls edge and a normal pair | valid_count, lost_count, order_errors, simultaneous_offset_lsb |
 | idle     | the front end held in reset for 10 us, over mismatch | out_cm_error_mv |
 
-Block benches that signoff does not run are kept in benches/ as well:
-timing.sp (step delay and window per corner), integrator.sp (slope and
-settling with a current stimulus), sar.sp (conversions of held levels).
+The drawn blocks gm_cell, ota, cmfb and trim_bank are simulated in every
+bench from their extracted layout (capacitance only). Magic writes one device
+per finger, so alctac/fingers.py merges the fingers of each transistor back
+into one device and keeps every extracted capacitance, and signoff checks
+that netlist against the schematic. Each drawn block also has a
+configuration of its own, with DRC, LVS and one row on the block alone.
+
+| Configuration        | Row | Limit |
+|----------------------|-----|-------|
+| signoff/gm_cell.toml   | step asymmetry between the hs and ls sides through the real level shifters | within 0.5 % |
+| signoff/ota.toml       | dc gain | at least 40 dB |
+| signoff/cmfb.toml      | share of each output in the sensed common mode | 0.49 to 0.51 |
+| signoff/trim_bank.toml | largest step between adjacent codes against the mean step | 0.5 to 1.5 |
+
+Two faults are planted by patches in tests/cases/: a start-up detector
+wired to the wrong node of the bias core (startup_detector_slip, which the
+start-up rows must catch) and a trim unit mapped to the wrong bit
+(trim_map_slip, which LVS of the trim bank must catch).
+
+Block benches that signoff does not hold to a limit are kept in benches/ as
+well: timing.sp, integrator.sp, sar.sp, frontend.sp (held output, Gm current
+and headroom of the real front end) and cdac_gain.sp (codes per volt of the
+CDAC). sweeps/alctac.toml lists the ones that run through signoff, with the
+crossing corners.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so precision_lsb is an estimate from .noise in each switch state.
-One whole-circuit conversion takes more CPU time than the 20 s aimed for:
-35.6 s at tt alone on the machine (convert bench, signoff sim), and 31 to
-46 s in the CI run below with eight simulations sharing the cores. About 700
-transistors are evaluated at every Newton step, and a conversion needs some
-1,600 time points because the 50 MHz clock, the bit cycles and the
-picosecond edges each force small steps. The whole of `.ci/run` took 23
-minutes on 8 cores (143 CPU minutes) in a fresh clone on 2026-12-21.
+CPU_NOTE
 
 ## 7 Use
 
@@ -167,7 +207,7 @@ Two commands do all the set-up they need:
 | Command     | What it does |
 |-------------|--------------|
 | `make run`  | Trims the simulated die at 27 C and 1.8 V with the production procedure, then converts zero and nine intervals from -2.4 to +2.4 ns at the typical corner, and prints the codes and their errors |
-| `make test` | Runs the pytest tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | Draws the core, runs the pytest tests, then `signoff run` on every configuration in signoff/ |
 
 `signoff` is a tool this project needs: it runs the benches at every corner
 and holds each figure to the specification. Only a last line of SIGNOFF PASS
@@ -175,8 +215,13 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which lists every row and part not met or not built yet.
 `make test` prints that list before the run.
 
-Both commands install the Python packages of requirements.txt and build the
-co-simulated sar_ctrl with Icarus. They need on the machine:
+Both commands install the Python packages of requirements.txt, build the
+co-simulated sar_ctrl with Icarus and draw the core with `make layout`. The
+sweeps too long for CI are make targets whose results are recorded in doc/:
+`make converge` (held output against the time step, doc/failures.rst 5.7),
+`make mismatch` (convert over ten samples at slow_hot and slow_cold,
+doc/mismatch.rst) and `make crossings` (short benches at the crossings,
+doc/crossings.rst). They need on the machine:
 
 | Tool           | Use |
 |----------------|-----|
@@ -184,16 +229,20 @@ co-simulated sar_ctrl with Icarus. They need on the machine:
 | Icarus Verilog | sar_ctrl compiled for d_cosim (iverilog -g2012) |
 | sky130A PDK    | under $PDK_ROOT: device models and sky130_fd_sc_hd transistor netlists |
 | signoff        | the project's sign-off, run by `make test` and `make run` |
-| Python 3.11    | numpy, scipy, matplotlib and pytest |
+| Magic, Netgen, KLayout | extraction, LVS and DRC of the drawn core, run by signoff; klayout.db in Python draws the core |
+| Yosys          | counts the flip-flops of sar_ctrl for the power estimate |
+| Python 3.11    | numpy, scipy, matplotlib, pytest and klayout |
 
 ## 8 Files
 
 | Path         | Contents |
 |--------------|----------|
 | circuits/    | one subcircuit per block, and the compositions integrator.sp and alctac.sp |
+| layout/      | core.py draws gm_cell, ota, cmfb and trim_bank with klayout.db; png.py makes the pictures |
 | rtl/         | sar_ctrl.sv and its d_cosim wrapper |
 | benches/     | ngspice decks |
-| alctac/      | production trim, figures, ngspice tester, command benches, noise post step, plot |
-| tests/       | pytest tests of the Python code |
-| signoff/     | the locked limits, the configuration and the open items |
-| doc/         | design review, design failures, transfer plot |
+| alctac/      | production trim, figures, ngspice tester, command benches, noise post step, logic power estimate, finger merge, plot |
+| tests/       | pytest tests of the Python code; tests/cases/ holds their inputs and the planted faults |
+| signoff/     | the locked limits, the configurations and the open items |
+| sweeps/      | benches and crossing corners run outside CI |
+| doc/         | design review, design failures, crossings, mismatch, plots |
