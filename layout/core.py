@@ -698,13 +698,20 @@ class Row:
         return pins
 
 
-def build_rows(name, rows, ports, path, apart=()):
-    """Draw rows bottom to top with channels between them and join the
-    nets. Every net of the list ports gets a label. The pairs in apart get
-    tracks mirrored about the middle of every channel, the first pair
-    outermost, and spines mirrored about the vss spine, so that the two nets
-    of a pair see the same wiring."""
-    trial = Drawing(name)
+def stub(d, pin, x, ty, channel, span):
+    """A met2 stub from a device pin up to its channel track at ty."""
+    if pin.layer == "met1":
+        d.via1(x, pin.y)
+    else:
+        d.via2(x, pin.y)
+    d.vwire("met2", x, min(pin.y, ty), max(pin.y, ty), pin.width)
+    d.via2(x, ty)
+    low, high = span.get((channel, pin.net), (x, x))
+    span[(channel, pin.net)] = (min(low, x), max(high, x))
+
+
+def channel_nets(rows, trial):
+    """The nets that reach each channel, and from which sides, in a trial drawing."""
     nets_in = [set() for _ in range(len(rows) + 1)]
     sides = {}
     for k, row in enumerate(rows):
@@ -712,6 +719,17 @@ def build_rows(name, rows, ports, path, apart=()):
             channel = k + 1 if pin.up else k
             nets_in[channel].add(pin.net)
             sides.setdefault((channel, pin.net), set()).add(pin.up)
+    return nets_in, sides
+
+
+def build_rows(name, rows, ports, path, apart=()):
+    """Draw rows bottom to top with channels between them and join the
+    nets. Every net of the list ports gets a label. The pairs in apart get
+    tracks mirrored about the middle of every channel, the first pair
+    outermost, and spines mirrored about the vss spine, so that the two nets
+    of a pair see the same wiring."""
+    trial = Drawing(name)
+    nets_in, sides = channel_nets(rows, trial)
     right = max(row.right for row in rows) + 1.0
 
     # vertical plan
@@ -778,14 +796,7 @@ def build_rows(name, rows, ports, path, apart=()):
             else:
                 raise RuntimeError(f"{name}: no free stub for {pin.net} near x={pin.xs[0]:.2f}")
             met2 += [(box, pin.net, i > 0) for i, box in enumerate(boxes)]
-            if pin.layer == "met1":
-                d.via1(x, pin.y)
-            else:
-                d.via2(x, pin.y)
-            d.vwire("met2", x, min(pin.y, ty), max(pin.y, ty), pin.width)
-            d.via2(x, ty)
-            low, high = span.get((channel, pin.net), (x, x))
-            span[(channel, pin.net)] = (min(low, x), max(high, x))
+            stub(d, pin, x, ty, channel, span)
 
     # spines for nets in more than one channel, and for the ports
     count = {}
@@ -836,13 +847,7 @@ def build_mirrored(name, rows, ports, pairs, path, gap=1.0):
         row.x = 1.5 if row.outer else snap(axis - gap / 2 - width)
         row.end = axis
 
-    nets_in = [set() for _ in range(len(rows) + 1)]
-    sides = {}
-    for k, row in enumerate(rows):
-        for pin in row.draw(trial, 0.0):
-            channel = k + 1 if pin.up else k
-            nets_in[channel].add(pin.net)
-            sides.setdefault((channel, pin.net), set()).add(pin.up)
+    nets_in, sides = channel_nets(rows, trial)
     left_nets = set().union(*nets_in)
     bridged = [(a, b) for a, b in pairs if a in left_nets and b in left_nets]
     bridged_nets = [net for pair in bridged for net in pair]
@@ -947,14 +952,7 @@ def build_mirrored(name, rows, ports, pairs, path, gap=1.0):
                 x, fills = chosen[(k, n)]
                 for fill in fills:
                     d.box("met2", *fill)
-                if pin.layer == "met1":
-                    d.via1(x, pin.y)
-                else:
-                    d.via2(x, pin.y)
-                d.vwire("met2", x, min(pin.y, ty), max(pin.y, ty), pin.width)
-                d.via2(x, ty)
-                low, high = span.get((channel, pin.net), (x, x))
-                span[(channel, pin.net)] = (min(low, x), max(high, x))
+                stub(d, pin, x, ty, channel, span)
 
         # Tracks of unpaired nets run onto the axis and join their images
         # there; tracks of paired nets end at their spines.
