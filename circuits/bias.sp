@@ -76,9 +76,9 @@ xrvg4   rv3 rv4 vss  sky130_fd_pr__res_high_po w=1 l=10
 xrvg5   rv4 rv5 vss  sky130_fd_pr__res_high_po w=1 l=10
 xrvg6   rv5 vss vss  sky130_fd_pr__res_high_po w=1 l=10
 
-* replica-biased PMOS follower, 6 units at 2.5 uA each once gm_cell draws its unit current
+* replica-biased PMOS follower, 18 units at 2.5 uA each once gm_cell draws its unit current
 xmvgpr  gvg gvg xvg xvg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one follower unit
-xmvgfol vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3 $ 6 follower units
+xmvgfol vss gvg v_vg v_vg sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=18 ad=20.88 as=27.84 pd=149.1 ps=198.9 $ 18 follower units, so the 46 uA left over keeps the replica's density
 
 * ------------------------------------------------------------------------------
 * v_cm

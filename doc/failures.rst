@@ -394,7 +394,11 @@ around the comparator, at the named corners.
     reset and after the window, and on this sample it took more than the
     29 uA that the v_vg source supplied, less the 14 uA of the hold loop.
     The source now gives 60 uA. The same sample then trimmed to code 6 and
-    20.13 ps, and v_vg sat at 1.18 V.
+    20.13 ps, but v_vg sat at 1.18 V, because the six follower units now
+    carried three times their current. The PMOS loads of the Gm cell lost
+    that headroom, and the convert bench read an LSB drift of +10.97 % at
+    slow_hot against +8.24 % before. The follower now has 18 units, so the
+    46 uA left over runs at the replica's current density again.
 
 6.5 Zero code at slow_cold over mismatch
     With the circuit of section 2 and the closed common-mode loop, the trim
