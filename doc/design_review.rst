@@ -206,8 +206,9 @@ extracted.
        segment (gm about 2.8 times 1/R), the tails are l 1 and the headroom
        resistor is halved, so the pair keeps 190 mV over Vdsat at every
        corner. The loads are 8/2 units and the OTA has 5 dB more gain.
-       Design runs read +7.0 % at slow_hot and -3.1 % at fast_cold. The aim
-       of 6 % and the 4 % stretch row are not reached.
+       The convert bench reads +7.98 % at slow_hot (after the change of
+       doc/failures.rst 6.4). The aim of 6 % and the 4 % stretch row are not
+       reached.
      - convert at every corner (lsb_drift, lsb_drift_stretch)
    * - 2
      - After a long reset the OTA outputs sit up to 106.8 mV off v_cm
@@ -238,8 +239,13 @@ extracted.
    * - 4
      - transfer_line at tt sits exactly at its 2 LSB limit.
      - medium
-     - The sign-dependent and numerical parts above are gone, and the trim
-       picks from a finer bank end at tt. Design runs read 1 LSB.
+     - The numerical part of item 3 is gone, and design runs read 1 LSB at
+       tt. The last circuit reads 2 LSB again: the codes of negative
+       intervals sit about 1 LSB below the line and those of positive ones
+       on it, and the LSB is 0.77 % low, so -2.4 ns reads 7 for 8. The step
+       at zero is 0.2 LSB in the held output of benches/frontend.sp, so most
+       of it arises between the integrator output and the code. It is not
+       found yet, and the margin of 1.5 LSB is not reached.
      - convert at tt (transfer_line)
    * - 5
      - Codes depend on the time step: 177 and 176 for +1 ns between 0.5 ns
@@ -302,8 +308,10 @@ extracted.
        16.8 to 26.8 ps at code 16.
      - medium
      - The bank covers 0.673 to 1.299 of nominal in steps of 2.02 %
-       (extracted), so tt trims near code 14, the fast dies to 23 to 26 and
-       the slow dies near code 4. The window copy keeps the same ratio.
+       (extracted). Over the five trim samples the tt dies trim to codes 12
+       to 14, the slow dies to 4 and 5 and the fast dies to 26 to 28, so
+       three codes or more are left at each end. The window copy keeps the
+       same ratio.
      - trim at tt, slow_hot and fast_cold over five samples
        (trim_lsb); tests/test_trim.py
    * - 12

@@ -369,8 +369,8 @@ around the comparator, at the named corners.
     158.51 at fast_cold and 158.99 on ff at 125 C and 1.7 V. It follows the
     capacitor corner and moves by 0.3 % or less with temperature, so its
     share of the drift is small. The front end carried most of the drift.
-    With the changes of 2.7 to 2.10 and 3.12 the whole macro reads +7.0 %
-    at slow_hot and -3.1 % at fast_cold in the convert bench. What is left
+    With the changes of 2.7 to 2.10, 3.12 and 6.4 the whole macro reads
+    +7.98 % at slow_hot in the convert bench. What is left
     at slow_hot is the resistor's own +3.5 %, about 1.8 % from the front
     end and about 1.7 % from the CDAC and the integrator.
 
@@ -380,10 +380,11 @@ around the comparator, at the named corners.
     fast die to 26.8 ps on the slow die, and with the extracted Gm cell
     (its gate step 3.6 % lower) the fast die trimmed to code 23 to 25 and
     the slow die was due near code 1. The bank now covers 0.673 to 1.299
-    of nominal in steps of 2.02 % (extracted, 431.5 to 833.5 fF), so the
-    tt die trims near code 14 and the slow and fast dies keep three codes
-    or more at each end. The window copy in the timing block keeps the same
-    ratio of fixed part to unit.
+    of nominal in steps of 2.02 % (extracted, 431.5 to 833.5 fF). Over the
+    five trim samples the slow dies trim to codes 4 and 5 and the fast dies
+    to 26 to 28, so three codes or more are left at each end. A first move
+    to 0.654 left the fast dies at 27 to 29. The window copy in the timing
+    block keeps the same ratio of fixed part to unit.
 
 6.4 v_vg collapsed on one slow die
     In a whole run of signoff/alctac.toml, sample 2 of the trim bench at

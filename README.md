@@ -30,38 +30,48 @@ ls_edge --+    RC window)            +-- level_shifter --+       ^        trim_b
 
 ## 2 Results
 
-All figures below come from the schematic. Nothing is drawn or extracted yet,
-so the rows that the specification marks as extracted are judged on the
-schematic too. They were produced by `signoff run signoff/alctac.toml`, run by
-`.ci/run` in a fresh clone on 2026-12-21. A range gives the least and greatest
-of the mismatch samples at that corner. Rows not yet built (error model,
-logic bench, OpenROAD flow) and rows not met are listed in signoff/pending.
+The figures below were produced by `signoff run signoff/alctac.toml`, run by
+`.ci/run` in a fresh clone with an empty HOME on 2026-12-21 (commit 7d4cf11;
+later commits change only documentation). The drawn blocks gm_cell, ota, cmfb
+and trim_bank are simulated from their extracted layout (capacitance only) in
+every row, and the other blocks from their schematics. A range gives the
+least and greatest of the mismatch samples at that corner. Rows not yet built
+(error model, logic bench, OpenROAD flow) and rows not met are listed in
+signoff/pending.
 
 | Row               | Limit          | Unit    | tt              | slow_hot        | slow_cold       | fast_cold       |
 |-------------------|----------------|---------|-----------------|-----------------|-----------------|-----------------|
 | transfer_line     | at most 2      | LSB     | 2               |                 |                 |                 |
-| transfer_fit      | at most 3      | LSB     | 0.78            | 0.73            | 1.06            | 2.47            |
-| lsb_drift         | -8 to 8        | %       | +0.84           | **+14.94**      | -1.64           | -7.55           |
-| lsb_drift_stretch | -4 to 4        | %       | +0.84           | **+14.94**      | -1.64           | **-7.55**       |
+| transfer_fit      | at most 3      | LSB     | 0.56            | 0.67            | 0.56            | 0.81            |
+| lsb_drift         | -8 to 8        | %       | -0.77           | +7.98           | -1.15           | -3.69           |
+| lsb_drift_stretch | -4 to 4        | %       | -0.77           | **+7.98**       | -1.15           | -3.69           |
 | zero_code         | -2 to 2        | LSB     | 0               | 0               | 0               | 0               |
-| trim_lsb          | -2 to 2        | %       | -1.23 to +1.27  | -0.62 to +1.27  | (slow_hot die)  | -0.62 to +0.63  |
-| pretrim_lsb       | reported       | ps      | 21.19 to 21.92  | 26.67 to 27.59  | (slow_hot die)  | 16.67 to 17.11  |
-| precision         | at most 0.6    | LSB rms | 0.294           | 0.361           | 0.294           | 0.235           |
-| phase_margin      | at least 50    | deg     | 74.1            | 76.8            | 72.2            | 73.5            |
-| cm_phase_margin   | at least 50    | deg     | 88.7            | 89.7            | 91.1            | 89.1            |
-| startup_time      | at most 10     | us      | 0.110           | 0.120           | 0.350           | 0.071           |
-| startup_current   | at least 1     | uA      | 462             | 486             | 301             | 450             |
-| power             | at most 5      | mW      | 3.39            |                 |                 |                 |
-| idle_common_mode  | -25 to 25      | mV      | -4.5 to 43.7    | -9.2 to 54.7    | -19.5 to **106.8** | -1.7 to 30.0 |
+| zero_code_mismatch | -2 to 2       | LSB     | 0 to 1          |                 |                 |                 |
+| zero_code_corners | -2 to 2        | LSB     | 0 to 1          | -1 to 1         | **-4 to 5**     | -1 to 1         |
+| trim_lsb          | -2 to 2        | %       | -1.24 to +1.27  | -1.24 to 0      | (slow_hot die)  | -1.24 to +0.63  |
+| pretrim_lsb       | reported       | ps      | 20.78 to 21.33  | 25.81 to 26.67  | (slow_hot die)  | 16.49 to 16.93  |
+| zero_monotonic    | at most 0      | count   | 0               |                 | 0               |                 |
+| precision         | at most 0.6    | LSB rms | 0.355           | 0.460           | 0.415           | 0.256           |
+| phase_margin      | at least 50    | deg     | 68.9            | 69.1            | 66.2            | 69.7            |
+| cm_phase_margin   | at least 50    | deg     | 71.2            | 79.0            | 72.5            | 63.0            |
+| startup_time      | at most 10     | us      | 0.341           | 0.359           | 0.421           | 0.322           |
+| startup_current   | at least 1     | uA      | 612             | 671             | 438             | 589             |
+| startup_operating_point | 0.99 to 1.01 | ratio | 1.000         | 1.000           | 1.000           | 1.000           |
+| power             | at most 5      | mW      | 4.05            |                 |                 |                 |
+| idle_common_mode  | -25 to 25      | mV      | -5.7 to -2.8    | -11.5 to -5.0   | -8.1 to -5.3    | -3.9 to -1.2    |
 
-Bold figures miss their limit. lsb_drift at slow_hot is the binding row not
-met: with the trim held from 27 C, the Gm of the constant-gm bias falls about
-8 % at 125 C where the resistor alone accounts for 4.4 %. idle_common_mode is
-a row of the project's own: after a long reset the mismatched common-mode
-current of the OTA pulls its outputs off v_cm, and the CMFB stores the error.
+Bold figures miss their limit. lsb_drift_stretch is a stretch row and gates
+nothing. zero_code_corners is a row of the project's own: signoff judges a
+row with samples and no corners at tt alone, so the locked zero_code_mismatch
+sees tt only, and this row holds the same figure at every corner. It is not
+met at slow_cold, where the offset trimmed at 27 C moves by about a third of
+itself (doc/failures.rst 6.1 and 6.5). The trim codes over the five samples
+are 12 to 14 at tt, 4 and 5 on the slow dies and 26 to 28 on the fast dies.
 The project's rows for abnormal inputs (two valid, two lost, in order, zero
 code for simultaneous edges) and for ten back-to-back conversions at 4 MS/s
-(ten valid, no lost) are met at tt.
+(ten valid, no lost) are met at tt. The power includes 0.20 mW estimated for
+the logic. The configurations of the drawn blocks end SIGNOFF PASS, and both
+planted faults are caught.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
@@ -198,7 +208,15 @@ crossing corners.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so precision_lsb is an estimate from .noise in each switch state.
-CPU_NOTE
+One whole-circuit conversion costs 34 to 38 CPU s in the convert bench of the
+CI run above (36.3 CPU s per conversion at tt), with eight simulations sharing
+the cores, against the 15 CPU s aimed for. The Gm cell's 144 unit instances
+were merged into 31 devices, the tester uses the KLU solver (12 % faster),
+and the extracted blocks are simulated with their fingers merged. What is
+left is the expansion of about 850 kit transistors and 200 capacitors, some
+10 s for every ngspice run (a trim makes five), and their evaluation at some
+2,500 time points a conversion, to which the extracted wiring adds. The whole
+of `.ci/run` took 28 minutes on 8 cores in that fresh clone.
 
 ## 7 Use
 
