@@ -409,7 +409,8 @@ around the comparator, at the named corners.
     by about a third of itself between 27 C and slow_cold (see 6.1). The
     locked row zero_code_mismatch is judged at tt alone by signoff, so the
     project row zero_code_corners holds the same figure at every corner. It
-    is not met at slow_cold.
+    is not met at slow_cold, where the CI run of the final circuit reads
+    -4 to +5 LSB.
 
 7 Layout and extraction
 -----------------------
