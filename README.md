@@ -32,12 +32,12 @@ ls_edge --+    RC window)            +-- level_shifter --+       ^        trim_b
 
 The figures below were produced by `signoff run signoff/alctac.toml`, run by
 `.ci/run` in a fresh clone with an empty HOME on 2026-12-21 (commit 7d4cf11;
-later commits change only documentation). The drawn blocks gm_cell, ota, cmfb
-and trim_bank are simulated from their extracted layout (capacitance only) in
-every row, and the other blocks from their schematics. A range gives the
-least and greatest of the mismatch samples at that corner. Rows not yet built
-(error model, logic bench, OpenROAD flow) and rows not met are listed in
-signoff/pending.
+later commits change only documentation and the wording of one open item). The
+drawn blocks gm_cell, ota, cmfb and trim_bank are simulated from their
+extracted layout (capacitance only) in every row, and the other blocks from
+their schematics. A range gives the least and greatest of the mismatch samples
+at that corner. Rows not yet built (error model, logic bench, OpenROAD flow)
+and rows not met are listed in signoff/pending.
 
 | Row               | Limit          | Unit    | tt              | slow_hot        | slow_cold       | fast_cold       |
 |-------------------|----------------|---------|-----------------|-----------------|-----------------|-----------------|
