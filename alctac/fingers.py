@@ -56,7 +56,7 @@ def parse_device(line):
 
 def merge(text):
     """The netlist text with parallel fingers merged, and the counts (before, after)."""
-    output, groups, order = [], {}, []
+    output, groups = [], {}
     for line in logical_lines(text):
         device = parse_device(line)
         if device is None:
@@ -67,7 +67,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model, "l": parameters["l"],
                            "nf": 0, **{field: 0.0 for field in SUMMED}}
-            order.append(key)
             output.append(key)
         group = groups[key]
         flipped = (drain, source) != (group["nets"][0], group["nets"][2]) and drain != source
@@ -83,8 +82,8 @@ def merge(text):
             lines.append(f"{group['name']} {nets} {group['model']} {sizes} l={group['l']:.6g} nf={group['nf']}")
         else:
             lines.append(item)
-    before = sum(groups[key]["nf"] for key in order)
-    return "\n".join(lines) + "\n", (before, len(order))
+    before = sum(group["nf"] for group in groups.values())
+    return "\n".join(lines) + "\n", (before, len(groups))
 
 
 def main(argv):
