@@ -91,8 +91,12 @@ xrsn12  rn11   sense  vss sky130_fd_pr__res_high_po w=0.35 l=100
 * The reset only shorts the outputs together. The common mode stays with the
 * loop, so no current is forced into v_cm and nothing is stored at release.
 * The switches are lvt because a standard PMOS at 0.9 V is off at slow_cold.
-xirst1 rst_int vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
-xirst2 rst_b   vss vss vdd vdd rst   sky130_fd_sc_hd__inv_1
-xmshn  outp rst    outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output short, clears Cint
-xmshp  outp rst_b  outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output short, clears Cint
+* In reset the OTA drives its offset current into the short, so the output
+* difference left at release is gm times the short's resistance times the
+* input offset, and that resistance doubles at slow_cold. The short is wide
+* to keep gm * R well under one at every corner.
+xirst1 rst_int vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_2
+xirst2 rst_b   vss vss vdd vdd rst   sky130_fd_sc_hd__inv_2
+xmshn  outp rst    outn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=24.9 ps=24.9 $ gm * R 0.4 at slow_cold
+xmshp  outp rst_b  outn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=24.9 ps=24.9 $ gm * R 0.4 at slow_cold
 .ends cmfb

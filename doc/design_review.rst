@@ -374,3 +374,79 @@ headroom over v_init, mismatch, noise or settling, which the benches cover.
 The reviewed bank covered 0.724 to 1.350 of nominal. It was moved down to
 0.673 to 1.299 afterwards, when the extracted Gm cell raised every LSB by
 about 5 %, and that move was not reviewed.
+
+5 Review of the moved trim bank
+-------------------------------
+
+The move of the trim bank to 0.673 to 1.299 of nominal was reviewed after
+it was made, by a reviewer who had no part in the design and read only the
+specification and a description of the change with the measured pre-trim
+LSB and trim codes of the five trim samples per process. The reviewer
+worked by arithmetic and with test structures of the kit's cap_mim_m3_1
+and res_high_po at their corners. A 2.4 um MIM unit moved -18.2 % and
++17.4 % at the low and high cap corners and a 14.5 um plate -12.4 % and
++12.7 %, and a w 1 l 1 res_high_po segment +6.34 % at 125 C and +2.15 % at
+-40 C against 27 C. With these figures the reviewer found the trim codes of
+the slow and fast dies as measured. Five faults were reported. The table
+gives each with the answer taken here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer
+     - Cover
+   * - 1
+     - The five-sample spreads give a sigma of about 1.5 % on the slow die
+       and 1.0 % on the fast die. A 3-sigma fast die needs code 29 and
+       leaves two codes, a 3-sigma slow die needs code 3 and leaves three.
+     - low
+     - Not changed. Over the trim samples three codes or more are left at
+       each end, and a die falls off the bank only beyond 7 sigma. Such a
+       die would trim to code 0 or 31, and the trimmed LSB that the
+       procedure reports would show it more than 2 % off.
+     - trim at tt, slow_hot and fast_cold (pretrim_spread, trim_lsb)
+   * - 2
+     - At the low end of the bank one step is 3.0 % of Cint, so the half
+       step is 1.43 % at code 3. With one reading per interval the
+       estimate of the LSB can be off by 1 code in 160 (0.63 %), which
+       gives 2.06 % against the 2 % of the trim row.
+     - high
+     - Open for the datasheet. In simulation (no noise, one conversion
+       per interval) the trimmed LSB lies within 1.27 % on every trim
+       sample. On a tester the noise dithers the codes, and the production
+       procedure must average enough conversions per interval to bring the
+       estimation error well under 0.5 %.
+     - trim at every process (trim_lsb)
+   * - 3
+     - The drift row has no margin: +7.98 % at slow_hot against 8 %, of
+       which the resistor's own temperature coefficient is about 6 %. The
+       4 % stretch row is missed. The move itself adds no drift, since the
+       kit's MIM has no temperature coefficient. The reviewer suggested a
+       third of the resistance in res_xhigh_po.
+     - high
+     - Known and listed. res_xhigh_po is not used because ngspice drops its
+       temperature coefficient, so a compensation built on it could not be
+       simulated.
+     - convert at slow_hot (lsb_drift, lsb_drift_stretch)
+   * - 4
+     - On a fast die at -40 C an LSB of 19.02 ps (trim error and drift
+       stacked) puts +2.4 ns at 126.2 LSB, and with a zero-code error of
+       +2 LSB above the top code.
+     - high
+     - Not reached in the runs. The convert bench at fast_cold reads an LSB
+       3.69 % low (19.26 ps) with a zero error within 1 LSB, so +2.4 ns
+       reads at most 254. The transfer_fit row at fast_cold includes the
+       +2.4 ns code and would fail on a clipped one.
+     - convert at fast_cold (transfer_fit, zero_code)
+   * - 5
+     - The trim code now also absorbs the 5 % lower charge of the extracted
+       Gm cell, which the window copy does not see, so the window is about
+       286 LSB rather than 300.
+     - low
+     - Accepted. The window stays within 15 % of 300 LSB at every corner,
+       which is what the timing block needs.
+     - timing bench at every corner

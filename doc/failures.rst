@@ -412,6 +412,29 @@ around the comparator, at the named corners.
     is not met at slow_cold, where the CI run of the final circuit reads
     -4 to +5 LSB.
 
+6.6 Output difference left by the reset
+    The idle bench (schematic CMFB, extracted Gm cell, OTA and bank) was run
+    over five samples on ss at 27 C and at slow_cold and read the output
+    difference after a long reset. The five dies read -33.6, +0.5, +2.7,
+    +7.5 and -5.2 mV at 27 C and -60.1, -1.5, +5.5, +13.5 and -10.3 mV at
+    slow_cold, so the difference nearly doubles in the cold. On sample 1
+    the virtual grounds sat 21.1 mV apart in reset at both temperatures.
+    That is the Gm cell's offset current through the v_vg switches, and it
+    passes to the held output at release unchanged. The OTA then amplifies
+    it into the output short with a gain of gm times the short's
+    resistance, which was 1.6 at 27 C and 2.8 at slow_cold, and that part
+    moves with temperature. A short four times as wide read -14.1 and
+    -7.9 mV on sample 1, and one with a 32 um NMOS and a 32 um PMOS -9.1
+    and -4.9 mV. With the 4x short the trim bench at slow_cold read +2,
+    +1, +1, 0 and -1 LSB against +5, +3, +2, -2 and -4 LSB before. The
+    short is now 32 um of each type in four fingers, driven by inv_2 cells,
+    and the extracted CMFB passes its own configuration. The trim bench at
+    slow_cold on the extracted core then read +2, +1, +1, 0 and -2 LSB.
+    This is the second attempt at zero_code_corners, and it is met at its
+    limit. The part that is left follows the offset before trim (about 15 %
+    of it) and comes from the Gm cell's offset current integrated over the
+    window and from the short, whose gain is still about 0.4.
+
 7 Layout and extraction
 -----------------------
 

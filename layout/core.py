@@ -1062,7 +1062,7 @@ def cmfb(path):
         Mos("xmb_a", "pb", "v_cm", "tb", 5, 0.25, lvt=True),
         Mos("xmb_b", "pb", "v_cm", "tb", 5, 0.25, lvt=True),
         Mos("xma_b", "pa", "sense", "ta", 5, 0.25, lvt=True),
-        Mos("xmshn", "outp", "rst", "outn", 4, 0.15, lvt=True, gap=1.5),
+        Mos("xmshn", "outp", "rst", "outn", 8, 0.15, 4, lvt=True, gap=1.5),
         Mos("xmsa", "sd", "v_cm", "st", 2, 2, lvt=True, gap=1.5),
         Mos("xmsb", "cmd", "sense", "st", 2, 2, lvt=True),
     ]
@@ -1070,7 +1070,7 @@ def cmfb(path):
         Mos("xmpa", "pa", "pa", "vdd", 4, 1, lvt=True),
         Mos("xmpb", "pb", "pb", "vdd", 4, 1, lvt=True),
         Mos("xmpm", "cmc", "pa", "vdd", 4, 1, 2, lvt=True),
-        Mos("xmshp", "outp", "rst_b", "outn", 8, 0.35, lvt=True, gap=1.5),
+        Mos("xmshp", "outp", "rst_b", "outn", 8, 0.35, 4, lvt=True, gap=1.5),
         Mos("xmps", "ps", "ps", "vdd", 4, 1, lvt=True, gap=1.5),
         Mos("xmpc", "cmc", "ps", "vdd", 4, 1, 4, lvt=True),
         Mos("xmla", "sd", "sd", "vdd", 2, 4, lvt=True, gap=1.5),
@@ -1085,8 +1085,8 @@ def cmfb(path):
                Mim("xcservo", "cmd", "vss", 22, 22, gap=2.0)]
     buffers = [
         KitCell("tap", "sky130_fd_sc_hd__tapvpwrvgnd_1", {}),
-        KitCell("xirst1", "sky130_fd_sc_hd__inv_1", {"A": "rst_int", "Y": "rst_b"}),
-        KitCell("xirst2", "sky130_fd_sc_hd__inv_1", {"A": "rst_b", "Y": "rst"}),
+        KitCell("xirst1", "sky130_fd_sc_hd__inv_2", {"A": "rst_int", "Y": "rst_b"}),
+        KitCell("xirst2", "sky130_fd_sc_hd__inv_2", {"A": "rst_b", "Y": "rst"}),
     ]
     rows = [Row("std", buffers), Row("n", tails), Row("n", pair), Row("p", loads),
             Row("res", degeneration), Row("mim", sensing), Row("res", chains)]
