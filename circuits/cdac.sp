@@ -60,16 +60,22 @@ xrstp      bridgep trp     vref    vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1
 xrstn      bridgen trp     vref    vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles 1 V within a transfer
 
 * ---- bottom-plate drivers from vref ----------------------------------------
+* Every top-plate unit gets 2 um of PMOS and 0.5 um of NMOS, so that the
+* comparator kickback through the drivers moves the plates in proportion to
+* the code. Smaller drivers of uneven strength per unit shifted the threshold
+* by up to 38 mV at full scale and opened a 0.75 LSB step at mid-scale. The
+* bridge-node drivers keep their sizes, since a unit there carries 1/64 of
+* that kickback.
 * p side
-xdpd7p     botpd7  bd7     vref    vref  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 16 units
-xdnd7p     botpd7  bd7     vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 16 units
-xdpd6p     botpd6  bd6     vref    vref  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 8 units
-xdnd6p     botpd6  bd6     vss     vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 8 units
-xdpd5p     botpd5  bd5     vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 4 units
-xdnd5p     botpd5  bd5     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 4 units
-xdpd4p     botpd4  bd4     vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 2 units
-xdnd4p     botpd4  bd4     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 2 units
-xdpd3p     botpd3  bd3     vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 1 unit
+xdpd7p     botpd7  bd7     vref    vref  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ drives 16 units
+xdnd7p     botpd7  bd7     vss     vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 16 units
+xdpd6p     botpd6  bd6     vref    vref  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives 8 units
+xdnd6p     botpd6  bd6     vss     vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 8 units
+xdpd5p     botpd5  bd5     vref    vref  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 4 units
+xdnd5p     botpd5  bd5     vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 4 units
+xdpd4p     botpd4  bd4     vref    vref  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 2 units
+xdnd4p     botpd4  bd4     vss     vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 2 units
+xdpd3p     botpd3  bd3     vref    vref  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 1 unit
 xdnd3p     botpd3  bd3     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 1 unit
 xdpd2p     botpd2  bd2     vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 4 units
 xdnd2p     botpd2  bd2     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 4 units
@@ -89,15 +95,15 @@ xdpo0p     botpo0  bo0     vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xdno0p     botpo0  bo0     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 1 unit
 
 * n side
-xdpd7n     botnd7  bd7_b   vref    vref  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 16 units
-xdnd7n     botnd7  bd7_b   vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 16 units
-xdpd6n     botnd6  bd6_b   vref    vref  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 8 units
-xdnd6n     botnd6  bd6_b   vss     vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 8 units
-xdpd5n     botnd5  bd5_b   vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 4 units
-xdnd5n     botnd5  bd5_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 4 units
-xdpd4n     botnd4  bd4_b   vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 2 units
-xdnd4n     botnd4  bd4_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 2 units
-xdpd3n     botnd3  bd3_b   vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 1 unit
+xdpd7n     botnd7  bd7_b   vref    vref  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ drives 16 units
+xdnd7n     botnd7  bd7_b   vss     vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 16 units
+xdpd6n     botnd6  bd6_b   vref    vref  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives 8 units
+xdnd6n     botnd6  bd6_b   vss     vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 8 units
+xdpd5n     botnd5  bd5_b   vref    vref  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 4 units
+xdnd5n     botnd5  bd5_b   vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 4 units
+xdpd4n     botnd4  bd4_b   vref    vref  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 2 units
+xdnd4n     botnd4  bd4_b   vss     vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 2 units
+xdpd3n     botnd3  bd3_b   vref    vref  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 1 unit
 xdnd3n     botnd3  bd3_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 1 unit
 xdpd2n     botnd2  bd2_b   vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 4 units
 xdnd2n     botnd2  bd2_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 4 units
@@ -116,7 +122,7 @@ xdno1n     botno1  bo1_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 xdpo0n     botno0  bo0_b   vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 1 unit
 xdno0n     botno0  bo0_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 1 unit
 
-* Every capacitor is one 2 um x 2 um unit (9.2 fF), 84 units per side.
+* Every capacitor is one 2 um x 2 um unit (9.2 fF), 86 units per side.
 
 * ---- p-side array ----------------------------------------------------------
 * MSB section on the top plate (d7 to d3)
@@ -208,12 +214,14 @@ xcupfl_02  bridgep vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupfl_03  bridgep vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupfl_04  bridgep vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* attenuation, with the comparator load gives 6.25 mV per code
+* attenuation, 7 units with the comparator load for 160 codes per volt
 xcupat_01  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupat_02  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupat_03  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupat_04  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupat_05  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcupat_06  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcupat_07  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 cwptop     topp    vss     5f  $ wire estimate
 cwpbridge  bridgep vss     2f  $ wire estimate
@@ -308,12 +316,14 @@ xcunfl_02  bridgen vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunfl_03  bridgen vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunfl_04  bridgen vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* attenuation, with the comparator load gives 6.25 mV per code
+* attenuation, 7 units with the comparator load for 160 codes per volt
 xcunat_01  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunat_02  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunat_03  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunat_04  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunat_05  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcunat_06  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcunat_07  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 cwntop     topn    vss     5f  $ wire estimate
 cwnbridge  bridgen vss     2f  $ wire estimate

@@ -226,6 +226,29 @@ around the comparator, at the named corners.
     Larger transfer gates raised the gain by 4 %. Smaller low-Vt gates and an
     attenuation capacitor recalibrated from 9 to 5 units fixed it.
 
+4.9 Comparator threshold moved with the CDAC word
+    The convert run at tt read the negative intervals about 1 LSB low. The
+    held integrator output of the same conversions carried only 0.28 LSB of
+    sign term, and a design deck read every static CDAC step at the carries
+    within 0.07 LSB of the mean. In benches/cdac_threshold.sp the comparator
+    flipped at a top-plate difference of +35.3 mV for word 12, +3.1 mV for
+    127, -3.2 mV for 128, -3.4 mV for 129 and -35.6 mV for 243. The strobe
+    pulls both top plates down by about 100 mV, and that charge returns
+    through the bottom-plate drivers. The PMOS from vref had about four
+    times the resistance of the NMOS, and the strength per unit differed
+    from bit to bit, so the drop on each side depended on the code. Code 127
+    was missing (a 0.97 LSB step at mid-scale) and the gain was 4.5 % high.
+    Every top-plate unit now has 2 um of PMOS and 0.5 um of NMOS, and 7
+    attenuation units instead of 5 keep the gain (161.25 codes per volt in
+    cdac_gain at tt). The thresholds are then +3.5, 0.0, -0.1, 0.0 and
+    -3.7 mV, and the nine codes of the convert run at tt lie within 0.38 LSB
+    of their best-fit line against 0.56 LSB before. The convert run at
+    slow_hot reads an LSB drift of +6.07 % against +7.98 %, because the
+    kickback gain also fell with temperature. transfer_line still reads
+    2 LSB, now on the positive side, because the trim leaves the LSB 1.18 %
+    long (one trim code is 2.2 %) and the zero interval about 0.15 LSB below
+    a code edge.
+
 5 Whole macro
 -------------
 

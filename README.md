@@ -202,9 +202,10 @@ start-up rows must catch) and a trim unit mapped to the wrong bit
 
 Block benches that signoff does not hold to a limit are kept in benches/ as
 well: timing.sp, integrator.sp, sar.sp, frontend.sp (held output, Gm current
-and headroom of the real front end) and cdac_gain.sp (codes per volt of the
-CDAC). sweeps/alctac.toml lists the ones that run through signoff, with the
-crossing corners.
+and headroom of the real front end), cdac_gain.sp (codes per volt of the
+CDAC) and cdac_threshold.sp (comparator threshold on the top plates at five
+CDAC words). sweeps/alctac.toml lists the ones that run through signoff, with
+the crossing corners.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so precision_lsb is an estimate from .noise in each switch state.
