@@ -40,12 +40,16 @@ mismatch: setup rtl layout
 	done
 	@cat build/mismatch/*/spec/table.md
 
-CROSSING_BENCHES := startup loop idle noise cdac_gain timing frontend
+CROSSING_BENCHES := startup loop idle noise cdac_gain cdac_threshold timing
 
+# frontend.sp probes the Gm cell's devices by their schematic names, so it
+# runs on the schematic.
 crossings: setup rtl layout
 	signoff sim sweeps/alctac.toml $(CROSSING_BENCHES) --corner fast_low_supply --out build/crossings/fast_low_supply
+	signoff sim sweeps/alctac.toml frontend --schematic --corner fast_low_supply --out build/crossings/fast_low_supply_frontend
 	@for corner in slow_low_rc fast_high_rc; do for temp in -40 125; do \
 	    signoff sim sweeps/alctac.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp --out build/crossings/$$corner$$temp || exit 1; \
+	    signoff sim sweeps/alctac.toml frontend --schematic --corner $$corner --at temp=$$temp --out build/crossings/$$corner$${temp}_frontend || exit 1; \
 	done; done
 
 # ------------------------------------------------------------------------------

@@ -234,8 +234,13 @@ extracted.
        I_sig to the tail current and the stronger degeneration leave it at
        0.2 LSB at tt and 0.5 LSB at slow_cold in benches/frontend.sp, where
        intervals from -0.2 to +0.2 ns rise monotonically at both corners.
+       The rest of the step was the comparator's threshold, which moved with
+       the CDAC word through the bottom-plate drivers (doc/failures.rst 4.9).
+       The drivers are now sized per unit, and the threshold moves by at
+       most 3.7 mV over the code range, in proportion to the code.
      - small (nine intervals from -0.2 to +0.2 ns, codes must rise, project
-       row zero_monotonic at tt and slow_cold); benches/frontend.sp
+       row zero_monotonic at tt and slow_cold); benches/frontend.sp;
+       benches/cdac_threshold.sp
    * - 4
      - transfer_line at tt sits exactly at its 2 LSB limit.
      - medium
@@ -243,9 +248,14 @@ extracted.
        tt. The last circuit reads 2 LSB again: the codes of negative
        intervals sit about 1 LSB below the line and those of positive ones
        on it, and the LSB is 0.77 % low, so -2.4 ns reads 7 for 8. The step
-       at zero is 0.2 LSB in the held output of benches/frontend.sp, so most
-       of it arises between the integrator output and the code. It is not
-       found yet, and the margin of 1.5 LSB is not reached.
+       at zero was the comparator threshold of item 3, now removed, after
+       which the nine codes lie within 0.38 LSB of their best-fit line. The
+       row still reads 2 LSB, now on the positive side, because one trim
+       code is 2.2 % of Cint at the code tt trims to, so the trimmed LSB can
+       be up to 1.1 % off, which is 1.3 LSB at +-2.4 ns, and the integer
+       offset trim adds up to half an LSB. With the 5-bit bank that the
+       specification sets, the 1.5 LSB aim is out of reach on a die whose
+       gain falls between two codes.
      - convert at tt (transfer_line)
    * - 5
      - Codes depend on the time step: 177 and 176 for +1 ns between 0.5 ns

@@ -448,15 +448,20 @@ around the comparator, at the named corners.
     resistance, which was 1.6 at 27 C and 2.8 at slow_cold, and that part
     moves with temperature. A short four times as wide read -14.1 and
     -7.9 mV on sample 1, and one with a 32 um NMOS and a 32 um PMOS -9.1
-    and -4.9 mV. With the 4x short the trim bench at slow_cold read +2,
-    +1, +1, 0 and -1 LSB against +5, +3, +2, -2 and -4 LSB before. The
-    short is now 32 um of each type in four fingers, driven by inv_2 cells,
-    and the extracted CMFB passes its own configuration. The trim bench at
-    slow_cold on the extracted core then read +2, +1, +1, 0 and -2 LSB.
-    This is the second attempt at zero_code_corners, and it is met at its
-    limit. The part that is left follows the offset before trim (about 15 %
-    of it) and comes from the Gm cell's offset current integrated over the
-    window and from the short, whose gain is still about 0.4.
+    and -4.9 mV. With the 4x short and the schematic CMFB the trim bench at
+    slow_cold read +2, +1, +1, 0 and -1 LSB against +5, +3, +2, -2 and
+    -4 LSB before. The short is now 32 um of each type in four fingers,
+    driven by inv_2 cells, and the extracted CMFB passes its own
+    configuration. The trim bench at every corner on the extracted core
+    then read +2, +1, +1, 0 and -2 LSB at slow_cold and -2 to +1 LSB at
+    fast_cold. After the CDAC change of 4.9 it reads +1, +1, +1, 0 and
+    -2 LSB at slow_cold, -1 to 0 LSB at tt and fast_cold and 0 on every
+    sample at slow_hot (signoff sim of the trim bench at the four corners
+    over five samples). This is the second attempt at zero_code_corners,
+    and the row is met. The part that is left follows the offset before
+    trim (about 15 % of it) and comes from the Gm cell's offset current
+    integrated over the window and from the short, whose gain is still
+    about 0.4.
 
 7 Layout and extraction
 -----------------------

@@ -112,9 +112,9 @@ and one output vector).
 | gm_cell       | NMOS pair of 20 fingers of 4/0.5 per side in moderate inversion on one res_high_po segment per side (gm about 2.8 times 1/R), split tails, low-Vt loads biased from an in-cell replica, neutralization capacitors, steering switches. Drawn |
 | bias          | constant-gm cell on res_high_po segments started from ibias; v_init, v_vg, buffered v_cm; currents for the OTA and the CMFB |
 | ota           | fully differential folded cascode with NMOS inputs and low-Vt reset switches, 54 dB at tt. Drawn |
-| cmfb          | outputs sensed through 1.2 MOhm in parallel with 50 fF, one low-Vt pair into the OTA sinks and a dc servo on 1 pF; the reset only shorts the outputs. Drawn |
+| cmfb          | outputs sensed through 1.2 MOhm in parallel with 50 fF, one low-Vt pair into the OTA sinks and a dc servo on 1 pF; the reset only shorts the outputs, through 32 um of low-Vt NMOS and PMOS. Drawn |
 | trim_bank     | per side, a fixed cap_mim_m3_1 and 31 units in binary groups, 0.673 to 1.299 of the nominal Cint of 641.6 fF in steps of 2.02 % (extracted), switched on the virtual-ground side. Drawn |
-| cdac          | 8-bit split differential array of 2 um cap_mim_m3_1 units with a 5-bit offset section, low-Vt transfer gates |
+| cdac          | 8-bit split differential array of 2 um cap_mim_m3_1 units with a 5-bit offset section, low-Vt transfer gates, bottom-plate drivers of equal strength per unit |
 | comparator    | StrongARM with a NOR latch, strobed on the falling clk edge |
 
 The Gm cell, the OTA, the CMFB and the trim bank are drawn by
@@ -130,10 +130,10 @@ each block.
 |-----------|-----------------|------------|
 | gm_cell   | 68.42 x 183.46  | 12,552     |
 | ota       | 92.64 x 163.06  | 15,106     |
-| cmfb      | 63.25 x 223.78  | 14,154     |
+| cmfb      | 63.25 x 226.78  | 14,344     |
 | trim_bank | 93.53 x 50.54   | 4,738 (two in the macro) |
 
-The drawn core takes 51,288 um2 in all, against the 50,000 um2 planned.
+The drawn core takes 51,478 um2 in all, against the 50,000 um2 planned.
 
 ![gm_cell](doc/layout_gm_cell.png) ![ota](doc/layout_ota.png)
 ![cmfb](doc/layout_cmfb.png) ![trim_bank](doc/layout_trim_bank.png)
