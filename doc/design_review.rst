@@ -253,9 +253,13 @@ extracted.
        row still reads 2 LSB, now on the positive side, because one trim
        code is 2.2 % of Cint at the code tt trims to, so the trimmed LSB can
        be up to 1.1 % off, which is 1.3 LSB at +-2.4 ns, and the integer
-       offset trim adds up to half an LSB. With the 5-bit bank that the
-       specification sets, the 1.5 LSB aim is out of reach on a die whose
-       gain falls between two codes.
+       offset trim adds up to half an LSB. At tt the readings at +-1.6 ns
+       on the chosen code are 208 and 47, a mean of exactly 127.5, so one
+       noiseless reading cannot tell on which side of the bin the offset
+       lies, and the zero interval reads 127. On a tester the noise of N
+       averaged conversions breaks such a tie. With the 5-bit bank that the
+       specification sets and one conversion per reading, the 1.5 LSB aim is
+       out of reach on a die whose gain falls between two codes.
      - convert at tt (transfer_line)
    * - 5
      - Codes depend on the time step: 177 and 176 for +1 ns between 0.5 ns

@@ -92,7 +92,7 @@ virtual ground to read their currents, so they are not kept as benches.
     The source is now 29 uA.
 
 2.11 Sign-dependent term in the transfer
-    The held output followed a * T + b * sign(T) for |T| above 0.5 ns, with
+    The held output followed a * T + b * sign(T) for an absolute T above 0.5 ns, with
     b 4.2 mV at tt (0.7 LSB) in the first design. The integrated Gm charge
     shows the same b, so it is in the Gm cell, not the integrator. The second
     step meets a device at I_t - I_sig, whose source node settles slower than
@@ -136,7 +136,7 @@ corners, with stand-ins for the Gm cell and the CDAC.
     leaves 18 mV or less.
 
 3.4 Switches nearly off at slow_cold
-    A standard PMOS has |Vth| of about 1 V at ss and -40 C, so the reset
+    A standard PMOS has a threshold magnitude of about 1 V at ss and -40 C, so the reset
     switches at 0.9 to 1.1 V barely conducted. The switches are low-Vt.
 
 3.5 CMFB tail in triode at slow_cold
