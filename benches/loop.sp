@@ -141,7 +141,9 @@ cw_topn    topn    0  5f   $ wire estimate
 * hold the levels that the reset, the preset and the steps leave (inner
 * nodes by their flattened names). In the ac runs they are 1 GH with 1 mOhm
 * in series, open above 1 Hz, so the first sweep also reads the OTA's dc
-* gain. In the opening .tran they are 1 H with 1 TOhm, out of the circuit.
+* gain. In the opening .tran they are 1 H with 1 kOhm, out of the circuit,
+* since 1 V across one passes 16 nA after 16 ns. Their L/R is then 1 ms. With
+* 1 TOhm it was 1 ps, and the time step collapsed at slow_cold.
 * The output choke sets only the difference, vswing, so the output common
 * mode stays with the CMFB and no choke current reaches v_cm. The top plates
 * follow the outputs. vhold_hs and vhold_ls are set to the stepped gate
@@ -158,15 +160,15 @@ lchbp   xcdac.bridgep chbp     1
 lchbn   xcdac.bridgen chbn     1
 lchghs  gate_hs       chghs    1
 lchgls  gate_ls       chgls    1
-rchd    chd           swing_n  1t
-rchvp   chvp          v_vg     1t
-rchvn   chvn          v_vg     1t
-rchtp   chtp          outp     1t
-rchtn   chtn          outn     1t
-rchbp   chbp          vref     1t
-rchbn   chbn          vref     1t
-rchghs  chghs         hold_hs  1t
-rchgls  chgls         hold_ls  1t
+rchd    chd           swing_n  1k
+rchvp   chvp          v_vg     1k
+rchvn   chvn          v_vg     1k
+rchtp   chtp          outp     1k
+rchtn   chtn          outn     1k
+rchbp   chbp          vref     1k
+rchbn   chbn          vref     1k
+rchghs  chghs         hold_hs  1k
+rchgls  chgls         hold_ls  1k
 
 * ------------------------------------------------------------------------------
 * Loop gain by double injection

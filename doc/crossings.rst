@@ -58,4 +58,32 @@ during the largest step in benches/frontend.sp. The pair keeps 114 mV at ss
 with low R and C at 125 C and 1.7 V, below the 150 mV that the main corners
 keep, but in saturation.
 
-CONVERT_CROSSINGS
+2 Conversions at the crossings
+------------------------------
+
+The first review of the circuit found the trimmed LSB 27.2 % high at ff,
+125 C and 1.7 V with low R and C, so the convert bench was run once at three
+crossings as well (`signoff sim sweeps/alctac.toml convert`, one nominal
+die each, trimmed at 27 C and 1.8 V on the crossing's process and passives).
+The table below gives the trim and the convert figures. The rows that hold
+them at the main corners are lsb_drift (within 8 %), zero_code (within
+2 LSB) and transfer_fit (at most 3 LSB).
+
+==================  ==========  ===========  ============  ===========  ==========
+Crossing            Trim code   Pre-trim     LSB drift     Zero code    Fit
+                                LSB (ps)                   error (LSB)  (LSB)
+==================  ==========  ===========  ============  ===========  ==========
+fast_low_supply     26          16.93        +6.51 %       0            0.44
+slow_low_rc 125 C   28          16.75        **+8.30 %**   -1           0.46
+fast_high_rc -40 C  3           27.35        -2.91 %       -1           0.77
+==================  ==========  ===========  ============  ===========  ==========
+
+The LSB at ss with low R and C at 125 C and 1.7 V misses the 8 % of
+lsb_drift by 0.3 points. That crossing takes the lowest pair margin of the
+table in section 1 (114 mV) and the lowest Gm times R (0.286 against 0.306
+at tt), on top of the resistor's own rise at 125 C. It is not mended and
+stands in signoff/pending as lsb_drift_crossing. signoff runs the rows only
+at the main corners, where ss is paired with high R and C, so no row holds
+the case. The same two crossings set the ends of the trim: the ff die with
+high R and C trims to code 3 and the ss die with low R and C to code 28,
+each with three codes to spare as a nominal die.

@@ -206,9 +206,10 @@ extracted.
        segment (gm about 2.8 times 1/R), the tails are l 1 and the headroom
        resistor is halved, so the pair keeps 190 mV over Vdsat at every
        corner. The loads are 8/2 units and the OTA has 5 dB more gain.
-       The convert bench reads +7.98 % at slow_hot (after the change of
-       doc/failures.rst 6.4). The aim of 6 % and the 4 % stretch row are not
-       reached.
+       The convert bench read +7.98 % at slow_hot (after the change of
+       doc/failures.rst 6.4), and +6.07 % once the CDAC drivers were sized
+       per unit (4.9), with +4.90 to +7.40 % over ten samples in `make
+       mismatch`. The aim of 6 % and the 4 % stretch row are not reached.
      - convert at every corner (lsb_drift, lsb_drift_stretch)
    * - 2
      - After a long reset the OTA outputs sit up to 106.8 mV off v_cm
@@ -325,7 +326,10 @@ extracted.
        (extracted). Over the five trim samples the tt dies trim to codes 12
        to 14, the slow dies to 4 and 5 and the fast dies to 26 to 28, so
        three codes or more are left at each end. The window copy keeps the
-       same ratio.
+       same ratio. Over ten samples in `make mismatch` the slow dies trim to
+       codes 3 to 5. At the crossings the ff die with high R and C trims to
+       code 3 and the ss die with low R and C to 28 (doc/crossings.rst). The
+       moved bank was reviewed afterwards (section 5).
      - trim at tt, slow_hot and fast_cold over five samples
        (trim_lsb); tests/test_trim.py
    * - 12

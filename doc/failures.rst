@@ -310,6 +310,16 @@ around the comparator, at the named corners.
     at 333 CPU s for the nine conversions, the same cost as the 0.1 ns
     step. Every simulation now runs with reltol 1e-4.
 
+5.8 Opening transient of the loop bench stopped at slow_cold
+    In the CI run of commit 630d44a the loop bench at slow_cold stopped 51 fs
+    into its opening transient with "Timestep too small" at the output
+    choke, so phase_margin and cm_phase_margin had no value there. The
+    chokes sat out of the circuit as 1 H in series with 1 TOhm, whose L/R of
+    1 ps is as short as the time step. The wider output short of 6.6 closed
+    a loop through that choke in reset. The series resistors are now 1 kOhm
+    (L/R of 1 ms, at most 16 nA through a choke after 16 ns at 1 V), and the
+    loop bench runs at all four corners.
+
 6 Corners and mismatch
 ----------------------
 
@@ -462,6 +472,18 @@ around the comparator, at the named corners.
     trim (about 15 % of it) and comes from the Gm cell's offset current
     integrated over the window and from the short, whose gain is still
     about 0.4.
+
+6.7 LSB drift at ss with low R and C at 125 C
+    The convert bench at the crossings of the ranges (doc/crossings.rst)
+    read +6.51 % at ff with low R and C at 125 C and 1.7 V, the case that
+    read +27.2 % in the first circuit, and -2.91 % at ff with high R and C
+    at -40 C and 1.9 V. At ss with low R and C at 125 C and 1.7 V it read
+    +8.30 %, over the 8 % of lsb_drift. There the Gm pair keeps 114 mV over
+    Vdsat at the top of the step, the least of any crossing, and Gm times R
+    is 0.286 against 0.306 at tt (benches/frontend.sp on the schematic),
+    while the resistor itself rises with temperature as at slow_hot. Not
+    fixed. This is the first attempt, and the case stands in signoff/pending
+    as lsb_drift_crossing.
 
 7 Layout and extraction
 -----------------------
