@@ -31,47 +31,55 @@ ls_edge --+    RC window)            +-- level_shifter --+       ^        trim_b
 ## 2 Results
 
 The figures below were produced by `signoff run signoff/alctac.toml`, run by
-`.ci/run` in a fresh clone with an empty HOME on 2026-12-21 (commit 7d4cf11;
-later commits change only documentation and the wording of one open item). The
-drawn blocks gm_cell, ota, cmfb and trim_bank are simulated from their
-extracted layout (capacitance only) in every row, and the other blocks from
-their schematics. A range gives the least and greatest of the mismatch samples
-at that corner. Rows not yet built (error model, logic bench, OpenROAD flow)
-and rows not met are listed in signoff/pending.
+`.ci/run` in a fresh clone with an empty HOME on 2026-12-22 (commit ad43de4;
+later commits change only documentation). The drawn blocks gm_cell, ota,
+cmfb and trim_bank are simulated from their extracted layout (capacitance
+only) in every row, and the other blocks from their schematics. A range gives
+the least and greatest of the mismatch samples at that corner. Rows not yet
+built (error model, logic bench, OpenROAD flow) and items not met are listed
+in signoff/pending.
 
 | Row               | Limit          | Unit    | tt              | slow_hot        | slow_cold       | fast_cold       |
 |-------------------|----------------|---------|-----------------|-----------------|-----------------|-----------------|
 | transfer_line     | at most 2      | LSB     | 2               |                 |                 |                 |
-| transfer_fit      | at most 3      | LSB     | 0.56            | 0.67            | 0.56            | 0.81            |
-| lsb_drift         | -8 to 8        | %       | -0.77           | +7.98           | -1.15           | -3.69           |
-| lsb_drift_stretch | -4 to 4        | %       | -0.77           | **+7.98**       | -1.15           | -3.69           |
-| zero_code         | -2 to 2        | LSB     | 0               | 0               | 0               | 0               |
-| zero_code_mismatch | -2 to 2       | LSB     | 0 to 1          |                 |                 |                 |
-| zero_code_corners | -2 to 2        | LSB     | 0 to 1          | -1 to 1         | **-4 to 5**     | -1 to 1         |
-| trim_lsb          | -2 to 2        | %       | -1.24 to +1.27  | -1.24 to 0      | (slow_hot die)  | -1.24 to +0.63  |
-| pretrim_lsb       | reported       | ps      | 20.78 to 21.33  | 25.81 to 26.67  | (slow_hot die)  | 16.49 to 16.93  |
+| transfer_fit      | at most 3      | LSB     | 0.43            | 0.49            | 0.77            | 0.48            |
+| lsb_drift         | -8 to 8        | %       | -0.77           | +6.07           | -1.48           | -2.76           |
+| lsb_drift_stretch | -4 to 4        | %       | -0.77           | **+6.07**       | -1.48           | -2.76           |
+| zero_code         | -2 to 2        | LSB     | -1              | 0               | 0               | 0               |
+| zero_code_mismatch | -2 to 2       | LSB     | -1 to 0         |                 |                 |                 |
+| zero_code_corners | -2 to 2        | LSB     | -1 to 0         | 0               | -2 to 1         | -1 to 0         |
+| trim_lsb          | -2 to 2        | %       | -1.23 to +0.63  | -1.23 to +0.63  | (slow_hot die)  | -0.62 to +0.63  |
+| pretrim_lsb       | reported       | ps      | 20.92 to 21.48  | 26.02 to 26.67  | (slow_hot die)  | 16.67 to 17.11  |
 | zero_monotonic    | at most 0      | count   | 0               |                 | 0               |                 |
-| precision         | at most 0.6    | LSB rms | 0.355           | 0.460           | 0.415           | 0.256           |
-| phase_margin      | at least 50    | deg     | 68.9            | 69.1            | 66.2            | 69.7            |
-| cm_phase_margin   | at least 50    | deg     | 71.2            | 79.0            | 72.5            | 63.0            |
+| precision         | at most 0.6    | LSB rms | 0.339           | 0.433           | 0.350           | 0.251           |
+| phase_margin      | at least 50    | deg     | 70.3            | 70.5            | 67.6            | 71.1            |
+| cm_phase_margin   | at least 50    | deg     | 70.3            | 78.3            | 71.7            | 62.1            |
 | startup_time      | at most 10     | us      | 0.341           | 0.359           | 0.421           | 0.322           |
 | startup_current   | at least 1     | uA      | 612             | 671             | 438             | 589             |
 | startup_operating_point | 0.99 to 1.01 | ratio | 1.000         | 1.000           | 1.000           | 1.000           |
 | power             | at most 5      | mW      | 4.05            |                 |                 |                 |
-| idle_common_mode  | -25 to 25      | mV      | -5.7 to -2.8    | -11.5 to -5.0   | -8.1 to -5.3    | -3.9 to -1.2    |
+| idle_common_mode  | -25 to 25      | mV      | -3.9 to 3.6     | -8.3 to 0.2     | -6.2 to 1.4     | -2.3 to 5.0     |
 
 Bold figures miss their limit. lsb_drift_stretch is a stretch row and gates
 nothing. zero_code_corners is a row of the project's own: signoff judges a
 row with samples and no corners at tt alone, so the locked zero_code_mismatch
-sees tt only, and this row holds the same figure at every corner. It is not
-met at slow_cold, where the offset trimmed at 27 C moves by about a third of
-itself (doc/failures.rst 6.1 and 6.5). The trim codes over the five samples
-are 12 to 14 at tt, 4 and 5 on the slow dies and 26 to 28 on the fast dies.
-The project's rows for abnormal inputs (two valid, two lost, in order, zero
-code for simultaneous edges) and for ten back-to-back conversions at 4 MS/s
-(ten valid, no lost) are met at tt. The power includes 0.20 mW estimated for
-the logic. The configurations of the drawn blocks end SIGNOFF PASS, and both
+sees tt only, and this row holds the same figure at every corner.
+transfer_line is met without margin. The codes lie within 0.43 LSB of their
+best-fit line, and the rest is the trim's quantization (doc/design_review.rst
+section 3, row 4). The trim codes over the five samples are 12 and 13 at
+tt, 4 and 5 on the slow dies and 26 and 27 on the fast dies. The project's
+rows for abnormal inputs (two valid, two lost, in order, zero code for
+simultaneous edges) and for ten back-to-back conversions at 4 MS/s (ten
+valid, no lost) are met at tt. The power includes 0.20 mW estimated for the
+logic. The configurations of the drawn blocks end SIGNOFF PASS, and both
 planted faults are caught.
+
+Outside CI, `make mismatch` (ten samples at slow_hot and slow_cold,
+doc/mismatch.rst) meets every convert row on every sample, and `make
+crossings` (doc/crossings.rst) meets every row of the short benches at the
+five crossings. The convert bench at three crossings reads +8.30 % of LSB
+drift at ss with low R and C at 125 C and 1.7 V, which is listed in
+signoff/pending.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
@@ -209,15 +217,15 @@ the crossing corners.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so precision_lsb is an estimate from .noise in each switch state.
-One whole-circuit conversion costs 34 to 38 CPU s in the convert bench of the
-CI run above (36.3 CPU s per conversion at tt), with eight simulations sharing
+One whole-circuit conversion costs 34 to 41 CPU s in the convert bench of the
+CI run above (37.7 CPU s per conversion at tt), with eight simulations sharing
 the cores, against the 15 CPU s aimed for. The Gm cell's 144 unit instances
 were merged into 31 devices, the tester uses the KLU solver (12 % faster),
 and the extracted blocks are simulated with their fingers merged. What is
 left is the expansion of about 850 kit transistors and 200 capacitors, some
 10 s for every ngspice run (a trim makes five), and their evaluation at some
 2,500 time points a conversion, to which the extracted wiring adds. The whole
-of `.ci/run` took 28 minutes on 8 cores in that fresh clone.
+of `.ci/run` took 28 minutes (1,676 s) on 8 cores in that fresh clone.
 
 ## 7 Use
 
