@@ -63,9 +63,9 @@ xrstn      bridgen trp     vref    vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1
 * Every top-plate unit gets 2 um of PMOS and 0.5 um of NMOS, so that the
 * comparator kickback through the drivers moves the plates in proportion to
 * the code. Smaller drivers of uneven strength per unit shifted the threshold
-* by up to 38 mV at full scale and opened a 0.75 LSB step at mid-scale. The
-* bridge-node drivers keep their sizes, since a unit there carries 1/64 of
-* that kickback.
+* by up to 36 mV at the ends of the code range and opened a 1 LSB step at
+* mid-scale. The bridge-node drivers keep their sizes, since a unit there
+* carries 1/64 of that kickback.
 * p side
 xdpd7p     botpd7  bd7     vref    vref  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ drives 16 units
 xdnd7p     botpd7  bd7     vss     vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 16 units
