@@ -18,6 +18,7 @@ TRIM_INTERVAL_NS = 1.6
 START_CODE = 16
 CODES = range(32)
 OFFSET_RANGE = range(-16, 16)
+LSB_TOLERANCE = 0.02
 
 # Trim bank: fixed part and unit step, as fractions of the nominal Cint
 CINT_FIXED = 0.673
@@ -69,7 +70,8 @@ def lsb_from_pair(high, low):
 
 
 def run(tester, repeats=1):
-    """Trim one die. Raises TrimRejected when the offset is out of range."""
+    """Trim one die. Raises TrimRejected when the offset is out of range or the
+    trimmed LSB, read in the last step, is more than 2 % from 20 ps."""
     if repeats < 1:
         raise ValueError("repeats must be 1 or more")
     readings = []
@@ -108,4 +110,8 @@ def run(tester, repeats=1):
     # Offset word for the controller
     high, low = _pair(tester, chosen, trim_offset, repeats, readings)
     offset_word = round_half_up((high + low) / 2 - ZERO_CODE)
-    return TrimResult(chosen, trim_offset, offset_word, pretrim, lsb_from_pair(high, low), readings)
+    trimmed = lsb_from_pair(high, low)
+    if abs(trimmed / LSB_PS - 1) > LSB_TOLERANCE:
+        raise TrimRejected(f"trimmed LSB {trimmed:.3f} ps at trim_cint {chosen} is more than "
+                           f"{LSB_TOLERANCE:.0%} from {LSB_PS} ps")
+    return TrimResult(chosen, trim_offset, offset_word, pretrim, trimmed, readings)

@@ -36,12 +36,24 @@ def test_trimmed_lsb_within_two_percent(rc):
     assert abs(result.trimmed_lsb_ps / 20.0 - 1) < 0.02
 
 
-def test_die_beyond_the_bank_ends_at_the_top_code():
+def test_die_beyond_the_bank_rejected():
     die = ModelDie(rc=0.75)
+    with pytest.raises(trim.TrimRejected, match="trim_cint 31"):
+        trim.run(die)
+    assert die.calls[-1][1] == 31
+
+
+def test_die_beyond_the_low_end_rejected():
+    die = ModelDie(rc=1.6)
+    with pytest.raises(trim.TrimRejected, match="trim_cint 0"):
+        trim.run(die)
+
+
+def test_die_just_inside_the_bank_passes_at_the_top_code():
+    die = ModelDie(rc=0.77)
     result = trim.run(die)
     assert result.trim_cint == 31
-    assert result.trimmed_lsb_ps == pytest.approx(die.lsb_ps(31), rel=0.01)
-    assert result.trimmed_lsb_ps < 20.0 * 0.98
+    assert abs(result.trimmed_lsb_ps / 20.0 - 1) <= 0.02
 
 
 def test_pretrim_lsb_reported_at_start_code():
