@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------------
+# datasheet_plots.py  Datasheet plots from a signoff run
+# ------------------------------------------------------------------------------
+"""Draws the datasheet's plots from the folder that a signoff run or sim left.
+
+    python3 -m alctac.datasheet_plots RUN OUTDIR LABEL
+
+RUN holds spec/values.csv and the command logs under spec/BENCH/CORNER/.
+"""
+
+import csv
+import pathlib
+import sys
+import tomllib
+
+from . import plots
+from .figures import ReadingError
+
+CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
+LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "alctac.limits.toml"
+
+
+def corner_temperatures(path=LIMITS):
+    """Temperature in C of each corner of the locked limits."""
+    try:
+        corners = tomllib.loads(pathlib.Path(path).read_text())["corner"]
+        return {corner["name"]: float(corner["temp"]) for corner in corners}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise ReadingError(f"cannot read the corners of {path}: {error}") from None
+
+
+def command_log(run, bench, corner):
+    """The one command log of a bench at a corner, under RUN/spec."""
+    logs = sorted(pathlib.Path(run).glob(f"**/spec/{bench}/{corner}/command.log"))
+    if len(logs) != 1:
+        raise ReadingError(f"expected one {bench} log at {corner} under {run}, found {len(logs)}")
+    return logs[0]
+
+
+def read_values(run):
+    """Rows of spec/values.csv as (row, where, value)."""
+    paths = sorted(pathlib.Path(run).glob("**/spec/values.csv"))
+    if len(paths) != 1:
+        raise ReadingError(f"expected one spec/values.csv under {run}, found {len(paths)}")
+    rows = []
+    with open(paths[0], newline="") as table:
+        for record in csv.DictReader(table):
+            try:
+                rows.append((record["row"], record["where"], float(record["value"])))
+            except (KeyError, TypeError, ValueError):
+                raise ReadingError(f"{paths[0]}: unreadable line {record}") from None
+    return rows
+
+
+def value_at(rows, row, corner):
+    """The one value of a row at a corner without samples."""
+    values = [value for name, where, value in rows if name == row and where == corner]
+    if len(values) != 1:
+        raise ReadingError(f"expected one value of {row} at {corner}, found {len(values)}")
+    return values[0]
+
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+# ------------------------------------------------------------------------------
+# Transfer at every corner
+# ------------------------------------------------------------------------------
+def draw_transfer(run, path, label):
+    plt = _pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    upper.plot([-2.4, 2.4], [8, 248], color="0.6", label="ideal, 20 ps per LSB")
+    lower.axhspan(-3, 3, color="0.9")
+    for corner in CORNERS:
+        points = [point for point in plots.read_log(command_log(run, "convert", corner).read_text()) if point[2] is not None]
+        intervals = [interval for interval, _, _ in points]
+        upper.plot(intervals, [code for _, code, _ in points], "o", markersize=4, label=corner)
+        lower.plot(intervals, [error for _, _, error in points], "o-", markersize=3)
+    upper.set_ylabel("code")
+    upper.legend(loc="upper left", fontsize=8)
+    upper.set_title(label, fontsize=9)
+    lower.set_ylim(-4, 4)
+    lower.set_ylabel("from trimmed line (LSB)")
+    lower.set_xlabel("t_ls - t_hs (ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Trimmed LSB against temperature
+# ------------------------------------------------------------------------------
+def lsb_points(rows, temperatures):
+    """(corner, temperature C, trimmed LSB error %) of the lsb_drift row."""
+    return [(corner, temperatures[corner], value_at(rows, "lsb_drift", corner)) for corner in CORNERS]
+
+
+def draw_lsb(run, path, label):
+    plt = _pyplot()
+    points = lsb_points(read_values(run), corner_temperatures())
+    figure, axes = plt.subplots(figsize=(5.5, 3.2))
+    axes.axhspan(-8, 8, color="0.93", label="limit")
+    axes.axhspan(-4, 4, color="0.85", label="stretch")
+    for corner, temperature, error in points:
+        axes.plot(temperature, error, "o")
+        axes.annotate(corner, (temperature, error), textcoords="offset points", xytext=(6, -3), fontsize=8)
+    axes.set_xlim(-60, 150)
+    axes.set_ylim(-10, 10)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("trimmed LSB error (%)")
+    axes.set_title(label, fontsize=9)
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: python3 -m alctac.datasheet_plots RUN OUTDIR LABEL", file=sys.stderr)
+        return 2
+    run, out, label = argv[1], pathlib.Path(argv[2]), argv[3]
+    out.mkdir(parents=True, exist_ok=True)
+    draw_transfer(run, out / "transfer_corners.png", f"Transfer after the trim at 27 C, {label}")
+    draw_lsb(run, out / "lsb_temperature.png", f"Trimmed LSB at each corner, {label}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
