@@ -1,0 +1,447 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  Datasheet of the alctac dead-time converter
+.. ------------------------------------------------------------------------------
+
+alctac dead-time converter
+==========================
+
+alctac is a hard macro for a buck-converter controller on SKY130. Once per
+switching cycle, at up to 4 MS/s, it converts the signed interval between
+the high-side and low-side gate-drive edges into an 8-bit code with 20 ps per
+LSB over ±2.4 ns. It runs from 1.7 to 1.9 V over -40 to 125 C, and ships with
+a production trim of its integrating capacitor and offset, set once at 27 C,
+and the Python procedure that sets it.
+
+1 Design
+--------
+
+Each edge is captured by a kit flip-flop. The first capture releases the
+integrator reset and both level-shifter presets together. Each capture then
+steps its capacitive level shifter by Va, a capacitor ratio of vref, after a
+matched delay. A source-degenerated NMOS Gm cell turns the difference of the
+two level-shifter outputs into a current, and a fully differential
+folded-cascode OTA with the trimmed Cint in feedback integrates it. An RC
+window of the Gm cell's own resistor segments and a half-size copy of the
+Cint bank stops the integration about 7 ns after the first edge, so the held
+output is proportional to the interval. An 8-bit differential CDAC samples the
+held output, and a StrongARM comparator resolves it under the control of
+sar_ctrl while the front end resets for the next pair of edges.
+
+The LSB is set by
+
+.. math::
+
+   t_\mathrm{lsb} = \frac{C_\mathrm{int}\, V_\mathrm{lsb}}{G_m\, V_a}
+
+Va and Vlsb are both capacitor ratios of vref, so vref cancels. Gm follows
+1/R of the degeneration segments, so the LSB follows R x Cint, and the 5-bit
+trim of Cint removes its process spread. The window follows the same R x Cint,
+so it stays close to 300 LSB on every die and an offset that integrates over
+it keeps its size in LSB. The code is
+
+.. math::
+
+   \mathrm{code} = 128 + \frac{t_\mathrm{ls} - t_\mathrm{hs}}{t_\mathrm{lsb}} - \mathrm{offset\ word}
+
+clipped to 0 and 255. The controller subtracts the offset word, which the
+trim stores. Codes 8 to 248 cover -2.4 to +2.4 ns.
+
+The signal path is shown below. Every block is transistors, and sar_ctrl is
+synthesisable SystemVerilog.
+
+::
+
+  hs_edge --+                        +-- level_shifter --+
+            +-- timing (kit cells, --+                   +-- gm_cell --> ota + cmfb + trim_bank --> cdac --> comparator
+  ls_edge --+    RC window)          +-- level_shifter --+      ^                                    ^           |
+                 |  presets, reset, steps, stop             bias                                     |           v
+                 +-- win_done, cap_hs, cap_ls ---------------------------------------------> sar_ctrl --> code[7:0], valid, lost
+
+2 Ports
+-------
+
+The macro has the ports below. Logic levels are vss and vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - vref
+     - input
+     - 1.2 V reference. The macro holds 20.5 pF of its own decoupling
+   * - ibias
+     - input
+     - 10 uA into the pin
+   * - clk
+     - input
+     - 50 MHz SAR clock, asynchronous to the edges
+   * - rst_n
+     - input
+     - asynchronous reset of the logic, active low
+   * - hs_edge, ls_edge
+     - input
+     - a rising edge marks the high-side or the low-side event
+   * - trim_cint[4:0]
+     - input
+     - Cint trim code, static
+   * - trim_offset[4:0]
+     - input
+     - offset trim in LSB, two's complement (-16 to +15), static
+   * - code[7:0]
+     - output
+     - 128 for a zero interval, larger when ls_edge comes later
+   * - valid
+     - output
+     - high for one clk cycle after a conversion in which both edges were captured
+   * - lost
+     - output
+     - high for one clk cycle instead of valid when a window ended with one edge
+
+3 Operating conditions
+----------------------
+
+Every result in this datasheet holds under the conditions below. The
+benches drive every input through the source impedance given and load every
+output with a kit inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Bench source
+   * - Supply vdd
+     - 1.7 to 1.9 V
+     - 0.1 ohm
+   * - Junction temperature
+     - -40 to 125 C
+     -
+   * - vref
+     - 1.2 V
+     - 20 ohm
+   * - ibias
+     - 10 uA
+     - 1 kOhm
+   * - clk
+     - 50 MHz
+     - 50 ohm
+   * - hs_edge, ls_edge
+     - 50 ps edges, one pair per 250 ns or slower
+     - 50 ohm
+   * - Interval t_ls - t_hs
+     - -2.4 to +2.4 ns
+     -
+
+The corners of the tables below are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - R and C
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.8 V
+     - 27 C
+   * - slow_hot
+     - ss
+     - high
+     - 1.7 V
+     - 125 C
+   * - slow_cold
+     - ss
+     - high
+     - 1.7 V
+     - -40 C
+   * - fast_cold
+     - ff
+     - low
+     - 1.9 V
+     - -40 C
+
+4 Conversion
+------------
+
+One conversion follows the sequence below. The times are the latest that
+sar_ctrl allows for a window that ends 8 ns after the first edge and just
+after a rising clk edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Step
+     - Event
+     - Time from the first edge
+   * - 1
+     - The first capture opens the integrator reset and releases both
+       level-shifter presets
+     - 0.4 ns
+   * - 2
+     - Each level shifter steps a matched delay after its capture
+     - 0.7 ns, the second up to 2.4 ns later
+   * - 3
+     - The window ends, the steering switches divert the Gm current, and
+       win_done rises
+     - 8 ns at most
+   * - 4
+     - win_done passes the two-flop synchroniser, and sar_ctrl connects the
+       CDAC to the held outputs for one clk cycle
+     - 68 ns at most
+   * - 5
+     - The CDAC samples, the offset section is preset, and the front end is
+       reset
+     - 88 ns at most
+   * - 6
+     - The front end is armed again once win_done reads low and two clk
+       cycles have passed
+     - 148 ns at most
+   * - 7
+     - Eight bit cycles. code updates, and valid or lost is high for one clk
+       cycle
+     - 248 ns at most
+
+The front end is armed again before the eight bit cycles end, so a pair of
+edges every 250 ns converts without loss. An edge that comes while the front
+end is not armed is ignored, so a pair that straddles the re-arm gives lost.
+A window with one edge captured ends as any other and gives lost, and code
+keeps its value.
+
+5 Results
+---------
+
+The table below gives the specification's rows from `signoff run
+signoff/alctac.toml`, run by `.ci/run` in a fresh clone with an empty HOME on
+commit ad43de4. The drawn blocks (gm_cell, ota, cmfb and trim_bank) are
+simulated from their extracted layout, capacitance only, and the other blocks
+from their schematics. The error model rows come from the model. A range
+gives the least and greatest of the mismatch samples at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 9 13 13 13 13 5
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - From
+   * - Transfer, nine intervals against the trimmed line
+     - ±2
+     - LSB
+     - 2
+     -
+     -
+     -
+     - E
+   * - Transfer against its best-fit line
+     - ±3
+     - LSB
+     - 0.43
+     - 0.49
+     - 0.77
+     - 0.48
+     - E
+   * - Trimmed LSB, trim held from 27 C
+     - ±8
+     - %
+     - -0.77
+     - +6.07
+     - -1.48
+     - -2.76
+     - E
+   * - Zero-interval code after the offset word
+     - ±2
+     - LSB
+     - -1
+     - 0
+     - 0
+     - 0
+     - E
+   * - Zero-interval code over five mismatch samples
+     - ±2
+     - LSB
+     - -1 to 0
+     - 0
+     - -2 to 1
+     - -1 to 0
+     - E
+   * - Trimmed LSB at 27 C over five mismatch samples
+     - ±2
+     - %
+     - -1.23 to +0.63
+     - -1.23 to +0.63
+     - (slow die)
+     - -0.62 to +0.63
+     - E
+   * - LSB before trim over five mismatch samples
+     - reported
+     - ps
+     - 20.92 to 21.48
+     - 26.02 to 26.67
+     - (slow die)
+     - 16.67 to 17.11
+     - E
+   * - Single-shot precision at 2 ns, quantization excluded
+     - 0.6
+     - LSB rms
+     - 0.339
+     - 0.433
+     - 0.350
+     - 0.251
+     - E
+   * - OTA phase margin, integrating loop with the CDAC
+     - 50
+     - deg
+     - 70.3
+     - 70.5
+     - 67.6
+     - 71.1
+     - E
+   * - Common-mode loop phase margin
+     - 50
+     - deg
+     - 70.3
+     - 78.3
+     - 71.7
+     - 62.1
+     - E
+   * - Power at 4 MS/s
+     - 5
+     - mW
+     - 4.05
+     -
+     -
+     -
+     - E
+   * - INL over ±2.4 ns
+     - ±2
+     - LSB
+     - (model)
+     -
+     -
+     -
+     - M
+   * - Model against transistors at ±2 ns
+     - 2
+     - LSB
+     - (model)
+     -
+     -
+     -
+     - M, E
+
+In the last column, E marks the whole circuit with the drawn blocks
+extracted, and M the error model. The trimmed LSB misses the 4 % stretch row
+at slow_hot. The slow dies are trimmed on the ss process at 27 C, so
+slow_hot and slow_cold share one trim run. The power includes 0.20 mW that
+is estimated for the logic from its flip-flop count.
+
+.. image:: transfer_corners.png
+
+The plot above shows the nine conversions at each corner after the trim at
+27 C, and their error from the trimmed line (`python3 -m
+alctac.datasheet_plots` on the folder of the same run, extracted core).
+
+.. image:: lsb_temperature.png
+
+The plot above gives the trimmed LSB error at each corner of the same run.
+The drift rests on the kit's model of res_high_po, whose body has a
+temperature coefficient and whose contact head has none. The model of
+cap_mim_m3_1 has no temperature coefficient.
+
+6 Production trim
+-----------------
+
+The trim sets trim_cint and trim_offset and reads the offset word. It runs on
+the tester at 27 C and 1.8 V, with vref at 1.2 V, ibias at 10 uA and clk at
+50 MHz. The tester drives both edges with 50 ps rise times, and the two
+programmed intervals of ±1.6 ns must differ by 3.2 ns within 3 ps (0.1 % of
+the LSB) and centre on zero within 2 ps (0.1 LSB). alctac/trim.py implements
+the steps below. It takes a tester object with one method, convert(intervals,
+trim_cint, trim_offset), so the same code drives ngspice and a production
+tester.
+
+1. Set trim_offset to 0 and trim_cint to 16, and convert +1.6 ns and
+   -1.6 ns, averaging N conversions of each.
+2. Estimate the LSB as 3.2 ns over the difference of the two mean codes.
+3. Choose the trim_cint whose nominal Cint (0.673 + 0.0202 x code of the
+   nominal) brings the LSB closest to 20 ps. Measure there and at the
+   neighbouring code on the side of the error, fit the LSB against the code,
+   and keep the code closest to 20 ps.
+4. Set trim_offset to minus the mean of the two codes less 128, rounded half
+   up.
+5. Convert ±1.6 ns once more, and store the mean of the two codes less 128,
+   rounded half up, as the offset word.
+
+A die is rejected when a reading is clipped (0 or 255), missing or not
+monotonic, when the offset trim lies outside -16 to +15, or when the LSB read
+in step 5 is more than 2 % from 20 ps.
+
+On a tester N is 64. A reading then has a noise of about 0.06 LSB rms
+(0.34 LSB of analog precision and the quantization, over 8), which leaves
+0.05 % of error in the LSB estimate of step 2 and breaks the tie that a
+noiseless reading leaves on a die whose offset falls between two codes. The
+trim takes about 640 conversions, 160 us at 4 MS/s. In simulation N is 1,
+because an ngspice transient has no noise.
+
+7 Layout
+--------
+
+The Gm cell, the OTA, the CMFB and the trim bank are drawn by layout/core.py
+with klayout.db, with the matching each needs. The Gm cell is a left half and
+its mirror image, with its input, tail and load fingers interleaved
+common-centroid between dummies. The OTA's input pair and mirrors are
+interdigitated. The CMFB pairs are split and matched, and the trim bank's MIM
+units sit in a common-centroid array inside a ring of shorted dummies. Each
+block passes the kit's KLayout DRC deck, Magic's DRC and an LVS match in its
+own configuration. The sizes below are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - gm_cell
+     - 68.42 x 183.46
+     - 12,552
+   * - ota
+     - 92.64 x 163.06
+     - 15,106
+   * - cmfb
+     - 63.25 x 226.78
+     - 14,344
+   * - trim_bank
+     - 93.53 x 50.54
+     - 4,738, two in the macro
+
+.. image:: layout_gm_cell.png
+
+8 Open items
+------------
+
+The items below are not met, and stand in signoff/pending with their best
+figures.
+
+- The trimmed LSB reads +8.30 % at the crossing of the ss process with low R
+  and C at 125 C and 1.7 V (`make crossings`, doc/crossings.rst), against
+  8 %.
+- One whole-circuit conversion costs about 37 CPU s at tt, against the 15 CPU
+  s aimed for.
