@@ -18,6 +18,11 @@ first edge, so the held output is proportional to the interval. An 8-bit differe
 CDAC samples it and a StrongARM comparator resolves it under the control of
 sar_ctrl, which is SystemVerilog run inside ngspice through d_cosim.
 
+The datasheet, doc/datasheet.rst, gives the design, the ports, the operating
+conditions, the results at every corner, the error model, the logic and its
+flow, the layout and the production trim step by step. This README keeps the
+results of the last CI run and how to build and test the macro.
+
 ## 1 Block diagram
 
 ```
