@@ -101,8 +101,6 @@ module sar_ctrl (
                 // Sample. The CDAC delays its offset switches past the
                 // opening of the transfer gates.
                 TRANSFER: begin
-                    if (win_rise)
-                        pending <= 1'b1;
                     transfer  <= 1'b0;
                     offset    <= OFFSET_CENTRE;
                     strobe_en <= 1'b1;
