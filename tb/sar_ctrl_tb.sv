@@ -331,7 +331,7 @@ module sar_ctrl_tb;
     // ========================================================================
     // Cases
     // ========================================================================
-    int count, phase, interval, trim, value, spacing, extra, hold, lead;
+    int count, phase, interval, trim, value, spacing, extra, hold, lead, burst;
 
     initial begin
         #(PERIOD_PS * 3 + 5000);
@@ -480,7 +480,7 @@ module sar_ctrl_tb;
         // Bursts of ten pairs at 4, 5, 6.7 and 10 MS/s
         for (spacing = 250000; spacing >= 100000; spacing -= 50000) begin
             begin_case($sformatf("burst_%0dns", spacing / 1000));
-            for (phase = 0; phase < 2; phase++) begin
+            for (burst = 0; burst < 2; burst++) begin
                 wait_armed();
                 align(uniform(100, PERIOD_PS - 100));
                 for (count = 0; count < 10; count++) begin
