@@ -219,6 +219,14 @@ antenna violation. The logic bench took 0.4 s of wall time and as much CPU
 time, and the flow bench 123 s of wall time and 176 s of CPU time on three
 cores.
 
+The branch of the pending flag in the transfer cycle was removed on commit
+5c52361. ``signoff sim signoff/alctac.toml abnormal --corner tt`` and ``...
+power --corner tt`` were run again on that RTL, through d_cosim with the
+transistor netlists (the drawn blocks extracted). The abnormal bench read two
+valid, two lost, no order error and -1 LSB for simultaneous edges, and the
+power bench 4.05 mW with ten valid and no lost at 4 MS/s, all within their
+rows.
+
 7 Planted fault
 ---------------
 
