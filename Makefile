@@ -77,7 +77,7 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice $(IVERILOG) vvp yosys signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice $(IVERILOG) vvp yosys openroad sta signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
 rtl: $(COSIM)
