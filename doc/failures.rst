@@ -544,3 +544,28 @@ and the loop bench with their extracted netlists.
     gate, bulk, length and the pair of drain and source nets back into one
     device with nf fingers and keeps every extracted capacitance, and the
     benches of signoff/alctac.toml simulate that netlist.
+
+8 Logic
+-------
+
+The runs below are the logic bench (tb/sar_ctrl_tb.sv in Icarus) and the
+abnormal and power benches at tt with sar_ctrl in d_cosim.
+
+8.1 Queued transfer that no window could set
+    sar_ctrl set its pending flag in the transfer cycle as well as in the
+    bit cycles. In the transfer cycle the edge detector has just seen the
+    synchronised win_done high, and win_done stays high until arm falls, so
+    that branch could never fire. Removing it was the one mutation of the RTL
+    that the logic bench could not catch. It was removed, and the abnormal
+    (2 valid, 2 lost, in order, -1 LSB for simultaneous edges) and power
+    (4.05 mW, 10 valid, no lost) benches were run again at tt with the same
+    figures. The flag itself is reachable in the bit cycles, and the bench
+    fails unless some window is queued there.
+
+8.2 Transfer one cycle later than planned
+    The edge detector registers the synchronised win_done, so the transfer
+    starts one clk cycle later than the plan's timing table, and valid comes
+    up to 248 ns after the first edge rather than 228 ns. The front end is
+    armed again from 148 ns, so pairs at 4 MS/s still each give valid (the
+    burst cases of the logic bench and the power bench). Not changed. The
+    datasheet gives the measured sequence.
