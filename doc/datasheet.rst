@@ -434,7 +434,50 @@ own configuration. The sizes below are from those runs.
 
 .. image:: layout_gm_cell.png
 
-8 Open items
+8 Logic
+-------
+
+sar_ctrl is synthesisable SystemVerilog (rtl/sar_ctrl.sv) with 43
+flip-flops. In every transistor bench it runs in ngspice through d_cosim.
+Its own benches are described in doc/logic.rst. A self-checking testbench
+compares it with an independent cycle model of the sequence in twelve groups
+of cases (every held value, lone and simultaneous edges, windows at 80 phases
+of the clock, edges during a conversion, reset during a conversion and bursts
+up to 10 MS/s), and a reset test drives every input unknown and counts unknown
+outputs. The stock OpenROAD flow of the tools places and routes it on
+sky130hd, and OpenSTA times the routed netlist with a 5 % derate at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The kit
+has no slow Liberty at 125 C, so the slow corner runs 0.1 V below the lowest
+supply instead. The flow's own LVS target fails as installed and is not run,
+so the routed block has no LVS or DRC of its own.
+
+The logic figures are listed below, from `signoff sim` of the logic and flow
+benches on commit 7dab2e8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failures of the self-checking testbench
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - 0 ns or more
+     - 2.258 ns
+   * - Worst hold slack, slow and fast corners
+     - 0 ns or more
+     - 0.082 ns
+   * - Routing violations
+     - 0
+     - 0
+
+9 Open items
 ------------
 
 The items below are not met, and stand in signoff/pending with their best
