@@ -1,0 +1,414 @@
+# ------------------------------------------------------------------------------
+# model_bench.py  Block simulations, model fit and agreement bench
+# ------------------------------------------------------------------------------
+"""The model bench. Run from the project root with the SIGNOFF_* variables set.
+
+    python3 -m alctac.model_bench
+"""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import LSB_PS, model, trim
+from .figures import ReadingError
+from .tester import ROOT, NgspiceTester, SimulationError, log_errors
+
+COMPOSITION = ("integrator",)
+INCLUDE = re.compile(r"^\.include\s+\.\./circuits/(\w+)\.sp\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)", re.IGNORECASE)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def deck_text(bench, header, netlist, vdd=None, temp=None, root=ROOT):
+    """A block deck of benches/ on the signoff header and netlist, at an optional supply and temperature."""
+    body = (root / "benches" / bench).read_text().split("\n")
+    title, lines = body[0], []
+    for line in body[1:]:
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+        elif match[1] in COMPOSITION:
+            lines.append(f'.include "{root / "circuits" / (match[1] + ".sp")}"')
+    settings = []
+    if temp is not None:
+        settings.append(f".temp {temp}")
+    if vdd is not None:
+        settings.append(f".param vdd={vdd}")
+    head = [title, f'.include "{header}"'] + settings + [f'.include "{netlist}"']
+    return "\n".join(head + lines) + "\n"
+
+
+def read_figures(text):
+    """Every 'name = number' line of an ngspice log, the last one of each name."""
+    values = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def simulate(folder, text):
+    """Runs one deck in its own folder. Returns (figures, CPU seconds)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    # Each run is waited for by its own pid, so that its CPU time is its own
+    # when several run at once.
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text()
+    failed, _ = log_errors(log)
+    failed += [line.strip() for line in log.split("\n") if "failed" in line.lower() and "meas" in line.lower()]
+    if process.returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed in {folder}: {failed[:2] or process.returncode}")
+    return read_figures(log), usage.ru_utime + usage.ru_stime
+
+
+def simulate_all(jobs, workers=4):
+    """Runs {name: (folder, text)} on up to four cores. Returns ({name: figures}, CPU seconds)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(simulate, folder, text) for name, (folder, text) in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    return {name: figures for name, (figures, _) in results.items()}, sum(seconds for _, seconds in results.values())
+
+
+# ------------------------------------------------------------------------------
+# Capacitors of the netlist, with and without the kit's mismatch
+# ------------------------------------------------------------------------------
+CAPACITOR_CELLS = ("cdac", "level_shifter")
+SHOW_DEVICE = re.compile(r"^\s*device\s+(.*)$")
+SHOW_VALUE = re.compile(r"^\s*capacitance\s+(.*)$")
+
+
+def netlist_capacitors(netlist_text, cell):
+    """[(name, node, node, value or None, parameters)] of the MIM and plain capacitors of one subcircuit."""
+    found, inside = [], False
+    for line in netlist_text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0][0].lower() == "x" and len(words) >= 4 and words[3].lower().startswith("sky130_fd_pr__cap_mim"):
+            found.append((words[0].lower(), words[1].lower(), words[2].lower(), None, " ".join(words[3:])))
+        elif words[0][0].lower() == "c" and len(words) >= 4:
+            found.append((words[0].lower(), words[1].lower(), words[2].lower(), parse_value(words[3]), ""))
+    if not found:
+        raise ReadingError(f"no capacitors of {cell} in the netlist")
+    return found
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise ReadingError(f"cannot read the capacitor value {text}")
+    return float(match[1]) * UNITS.get(match[2], 1.0)
+
+
+def capacitor_deck(header, capacitors, dies, mismatch):
+    """A deck that lists the values of the MIM capacitors, once for each die."""
+    lines = ["* capacitor values", f'.include "{header}"']
+    if mismatch:
+        # The header sets MC_MM_SWITCH to 0 outside mismatch runs, and the last
+        # .param wins, so each copy below gets its own draw from the header's seed.
+        lines.append(".param MC_MM_SWITCH=1")
+    for die in range(dies):
+        for name, first, second, value, parameters in capacitors:
+            if value is None:
+                lines.append(f"{name}_d{die} d{die}_{first} d{die}_{second} {parameters}")
+    lines += [".control", "show c : capacitance", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_capacitors(log, capacitors, dies):
+    """[{name: value}] for each die from the show listing, plain capacitors at their netlist value."""
+    listed = {}
+    devices = []
+    for line in log.split("\n"):
+        match = SHOW_DEVICE.match(line)
+        if match:
+            devices = match[1].split()
+            continue
+        match = SHOW_VALUE.match(line)
+        if match and devices:
+            values = match[1].split()
+            if len(values) != len(devices):
+                raise ReadingError("garbled capacitor listing")
+            for device, value in zip(devices, values):
+                listed[device.lower()] = float(value)
+            devices = []
+    result = []
+    for die in range(dies):
+        values = {}
+        for name, _, _, value, _ in capacitors:
+            key = f"c.{name}_d{die}.c1"
+            if value is None and key not in listed:
+                raise ReadingError(f"capacitor {name} of die {die} is not in the listing")
+            values[name] = listed[key] if value is None else value
+        result.append(values)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Parameters from the block simulations
+# ------------------------------------------------------------------------------
+BLOCKS = ("model_gm", "model_timing", "model_integrator", "model_cdac", "model_comparator")
+WINDOW_CODES = (4, 28)
+INTEGRATOR_CODE = 16
+INTEGRATOR_WINDOW_NS = 6.7
+INTEGRATOR_GAP_NS = 0.7
+INTEGRATOR_SMALL_NS = 0.4
+INTEGRATOR_HOLD_NS = 20.0
+HOLD_NS = 55.0
+CDAC_SWING_V = 0.4
+TOP_POINTS = 15
+
+# Noise that no block simulation here gives, from the budgets of the
+# architecture (LSB rms): Gm cell with its loads and the OTA over the window,
+# and the comparator.
+CHARGE_NOISE_LSB = math.hypot(0.25, 0.15)
+COMPARATOR_NOISE_LSB = 0.2
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ReadingError(f"missing figures: {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def cdac_weights(figures):
+    """(bit weights d7 to d0 as a list for d0 first, offset weights o0 first, sampling gain, sampling offset)."""
+    top = need(figures, *[f"top_{index:02d}" for index in range(TOP_POINTS)])
+    steps = np.diff(top[:14])
+    # d7 and o4 fall, every other bit rises, and setting a bit lowers the top plates
+    changes = [-1, 1, 1, 1, 1, 1, 1, 1, -1, 1, 1, 1, 1]
+    weights = [-step / change for step, change in zip(steps, changes)]
+    bits = weights[:8][::-1]
+    offsets = weights[8:][::-1]
+    return bits, offsets, (top[14] - top[0]) / CDAC_SWING_V, top[0]
+
+
+def side_weights(values, capacitors, side):
+    """Coupling of each bit's capacitors to the top plate of one side, solving the top and bridge nodes."""
+    top, bridge = f"top{side}", f"bridge{side}"
+    c_top = c_bridge = c_link = 0.0
+    bits = {}
+    for name, first, second, _, _ in capacitors:
+        nodes = {first, second}
+        value = values[name]
+        if nodes == {top, bridge}:
+            c_link += value
+            continue
+        for node in (top, bridge):
+            if node in nodes:
+                other = (nodes - {node}).pop() if len(nodes) == 2 else node
+                if node == top:
+                    c_top += value
+                else:
+                    c_bridge += value
+                if other.startswith("bot"):
+                    bits.setdefault(other[len("bot") + 1:], []).append((node, value))
+    matrix = np.array([[c_top + c_link, -c_link], [-c_link, c_bridge + c_link]])
+    coupling = {}
+    for bit, parts in bits.items():
+        charge = np.zeros(2)
+        for node, value in parts:
+            charge[0 if node == top else 1] += value
+        coupling[bit] = float(np.linalg.solve(matrix, charge)[0])
+    series = c_link * c_bridge / (c_link + c_bridge) if c_link else 0.0
+    return coupling, c_top + series
+
+
+def mismatch_scale(values, nominal, capacitors):
+    """Ratio of each bit's differential coupling on a drawn die to the nominal one: d0 to d7, o0 to o4."""
+    scales = {}
+    couplings = [side_weights(v, capacitors, side)[0] for v in (values, nominal) for side in ("p", "n")]
+    for bit in couplings[0]:
+        scales[bit] = (couplings[0][bit] + couplings[1][bit]) / (couplings[2][bit] + couplings[3][bit])
+    data = [scales[f"d{bit}"] for bit in range(model.BITS)]
+    offset = [scales[f"o{bit}"] for bit in range(model.OFFSET_BITS)]
+    return data, offset
+
+
+def fit_die(figures, capacitors, values, temp_c):
+    """The model die of one condition from its block figures and the nominal capacitors."""
+    gm, timing, integrator, cdac, comparator = (figures[name] for name in BLOCKS)
+    i_init, i_plus, i_minus, i_hs, i_ls, va_hs, va_ls = need(gm, "i_init", "i_plus", "i_minus", "i_static_hs", "i_static_ls", "va_hs", "va_ls")
+    i_static = 0.5 * (i_hs + i_ls)
+
+    code_a, code_b = WINDOW_CODES
+    release, step_hs, step_ls, window_a = need(timing, f"release_{code_a}", f"step_hs_{code_a}", f"step_ls_{code_a}", f"window_{code_a}")
+    release_b, window_b = need(timing, f"release_{code_b}", f"window_{code_b}")
+    gap_ns = (step_hs - release) * 1e9
+
+    q_zero, q_minus, q_small, q_plus = need(integrator, "q_zero", "q_minus", "q_small", "q_plus")
+    v_zero, v_minus, v_plus, v_late = need(integrator, "v_zero", "v_minus", "v_plus", "v_plus_late")
+    if v_plus <= v_minus or q_plus <= q_minus:
+        raise ReadingError(f"the integrator does not follow the interval: {v_minus} V at -2 ns, {v_plus} V at +2 ns")
+    c_ref = (q_plus - q_minus) / (v_plus - v_minus)
+    gain_plus, gain_minus = i_plus - i_static, i_static - i_minus
+    saturation = 1 - math.exp(-INTEGRATOR_SMALL_NS / model.EDGE_NS)
+    plus, small = q_plus - q_zero, q_small - q_zero
+    share = (plus - small / saturation) / (gain_plus * (2 - INTEGRATOR_SMALL_NS / saturation) * 1e-9)
+    q_edge = share * gain_plus * 2e-9 - plus
+    share_minus = (q_edge - (q_minus - q_zero)) / (gain_minus * 2e-9)
+    q_inject = q_zero - (i_init * INTEGRATOR_GAP_NS + i_static * (INTEGRATOR_WINDOW_NS - INTEGRATOR_GAP_NS)) * 1e-9
+    leak = (v_plus - v_late) / (v_plus - v_zero) / INTEGRATOR_HOLD_NS
+
+    bits, offsets, sample_gain, sample_offset = cdac_weights(cdac)
+    (threshold,) = need(comparator, "threshold")
+    lsb = sum(bits) / 255
+    c_top = np.mean([side_weights(values, capacitors["cdac"], side)[1] for side in ("p", "n")])
+    shifter = [values["level_shifter"][name] for name in values["level_shifter"]]
+    c_shifter = sum(shifter) / 2
+
+    die = model.Die(
+        i_plus=i_plus, i_minus=i_minus, i_static=i_static, i_init=i_init,
+        loop_share=share, loop_share_minus=share_minus, q_edge=q_edge, q_inject=q_inject, va=0.5 * (va_hs + va_ls),
+        gap_ns=gap_ns, skew_ns=(step_ls - step_hs) * 1e9, window_codes=WINDOW_CODES,
+        window_ns=((window_a - release) * 1e9, (window_b - release_b) * 1e9),
+        c_ref=c_ref, c_ref_code=INTEGRATOR_CODE, leak_per_ns=leak, hold_ns=HOLD_NS, v_offset=v_zero - q_zero / c_ref,
+        weights=tuple(bits), offset_weights=tuple(offsets), sample_gain=sample_gain, sample_offset=sample_offset,
+        threshold=threshold, sigma_comparator=COMPARATOR_NOISE_LSB * lsb,
+        sigma_charge=CHARGE_NOISE_LSB * lsb * c_ref / sample_gain, c_top=float(c_top), c_shifter=c_shifter, temp_c=temp_c)
+    return die
+
+
+def drawn_die(die, values, nominal, capacitors):
+    """The die with the CDAC capacitors of one mismatch draw."""
+    data, offset = mismatch_scale(values, nominal, capacitors)
+    return dataclasses.replace(die, weights=tuple(w * s for w, s in zip(die.weights, data)),
+                               offset_weights=tuple(w * s for w, s in zip(die.offset_weights, offset)))
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+AGREEMENT_NS = [-2.0, 2.0]
+DRAWS = 5
+
+
+def capacitor_jobs(folder, header, netlist_text):
+    capacitors = {cell: netlist_capacitors(netlist_text, cell) for cell in CAPACITOR_CELLS}
+    every = [part for cell in CAPACITOR_CELLS for part in capacitors[cell]]
+    jobs = {"caps_nominal": (folder / "caps_nominal", capacitor_deck(header, every, 1, False)),
+            "caps_drawn": (folder / "caps_drawn", capacitor_deck(header, capacitors["cdac"], DRAWS, True))}
+    return capacitors, jobs
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+    # Block simulations at the corner and at the trim condition
+    conditions = {"corner": (None, None)}
+    if (temp, vdd) != (TRIM_TEMP, TRIM_VDD):
+        conditions["trim"] = (TRIM_VDD, TRIM_TEMP)
+    jobs = {}
+    for condition, (supply, degrees) in conditions.items():
+        for bench in BLOCKS:
+            jobs[(condition, bench)] = (folder / condition / bench, deck_text(bench + ".sp", header, netlist, supply, degrees))
+    capacitors, cap_jobs = capacitor_jobs(folder, header, netlist.read_text())
+    jobs.update({(name, None): job for name, job in cap_jobs.items()})
+    start = os.times()
+    results, block_seconds = simulate_all(jobs)
+    nominal = read_capacitors((folder / "caps_nominal" / "run.log").read_text(),
+                              [part for cell in CAPACITOR_CELLS for part in capacitors[cell]], 1)[0]
+    values = {cell: {name: nominal[name] for name, *_ in capacitors[cell]} for cell in CAPACITOR_CELLS}
+    draws = read_capacitors((folder / "caps_drawn" / "run.log").read_text(), capacitors["cdac"], DRAWS)
+
+    dies = {}
+    for condition, (_, degrees) in conditions.items():
+        figures = {bench: results[(condition, bench)] for bench in BLOCKS}
+        dies[condition] = fit_die(figures, capacitors, values, temp if degrees is None else degrees)
+        (folder / f"die_{condition}.json").write_text(dies[condition].to_json())
+    die = dies["corner"]
+    trim_die = dies.get("trim", die)
+    print_die(die, corner)
+
+    # Production trim on the model die at 27 C and 1.8 V
+    result = trim.run(model.ModelTester(trim_die))
+    pretrim = trim_die.analog_code(0.0, trim.START_CODE, 0) - model.ZERO_CODE
+    print(f"model trim at {TRIM_TEMP} C and {TRIM_VDD} V: trim_cint {result.trim_cint}, trim_offset {result.trim_offset}, "
+          f"offset word {result.offset_word}, pre-trim LSB {result.pretrim_lsb_ps:.3f} ps")
+
+    # Whole-circuit conversions at the same trim
+    tester = NgspiceTester(folder / "transistors")
+    transistor_codes = tester.convert(AGREEMENT_NS, result.trim_cint, result.trim_offset)
+    model_codes = [int(code) for code in die.codes(np.array(AGREEMENT_NS), result.trim_cint, result.trim_offset)]
+    for interval, mine, theirs in zip(AGREEMENT_NS, model_codes, transistor_codes):
+        print(f"  interval {interval:+.3f} ns  model code {mine:3d}  transistor code {theirs:3d}")
+
+    # Linearity over the nominal die and the drawn CDACs
+    inl, dnl, lsb = model.inl_dnl(die, result.trim_cint, result.trim_offset)
+    print(f"nominal CDAC: INL {inl:.3f} LSB, DNL {dnl:.3f} LSB, LSB {lsb:.3f} ps")
+    worst_inl, worst_dnl = 0.0, 0.0
+    for index, drawn in enumerate(draws):
+        other = drawn_die(die, drawn, values["cdac"], capacitors["cdac"])
+        draw_inl, draw_dnl, _ = model.inl_dnl(other, result.trim_cint, result.trim_offset)
+        print(f"CDAC draw {index + 1}: INL {draw_inl:.3f} LSB, DNL {draw_dnl:.3f} LSB")
+        worst_inl, worst_dnl = max(worst_inl, draw_inl), max(worst_dnl, draw_dnl)
+        (folder / f"draw_{index + 1}.json").write_text(other.to_json())
+
+    used = os.times()
+    print(f"ngspice: {len(jobs)} block runs {block_seconds:.1f} CPU s, conversions {tester.cpu_seconds:.1f} CPU s, "
+          f"python {used.user - start.user + used.system - start.system:.1f} CPU s")
+    print(f"noise at u: {die.noise_volts(result.trim_cint) / die.lsb_volts:.3f} LSB rms (budget noise and kT/C, quantization excluded)")
+    print(f"offset_pretrim_lsb = {pretrim:.4f}")
+    print(f"trimmed_lsb_error_pct = {(lsb / LSB_PS - 1) * 100:.4f}")
+    print(f"inl_nominal_lsb = {inl:.4f}")
+    print(f"inl_lsb = {max(worst_inl, inl):.4f}")
+    print(f"dnl_lsb = {max(worst_dnl, dnl):.4f}")
+    print(f"agreement_lsb = {model.agreement(model_codes, transistor_codes)}")
+
+
+def print_die(die, corner):
+    print(f"model parameters at {corner}:")
+    print(f"  Gm: I(+Va) {die.i_plus * 1e6:.3f} uA, I(-Va) {die.i_minus * 1e6:.3f} uA, I_s {die.i_static * 1e9:.2f} nA, "
+          f"I_i {die.i_init * 1e9:.2f} nA, asymmetry {(die.gain_plus / die.gain_minus - 1) * 100:+.3f} %, Va {die.va * 1e3:.1f} mV")
+    print(f"  loop: share {die.loop_share:.4f} (+) {die.loop_share_minus:.4f} (-), edge charge {die.q_edge * 1e15:.2f} fC, "
+          f"injected {die.q_inject * 1e15:.2f} fC")
+    print(f"  timing: gap {die.gap_ns:.3f} ns, skew {die.skew_ns * 1e3:.2f} ps, window {die.window_ns[0]:.3f} ns at code "
+          f"{die.window_codes[0]} and {die.window_ns[1]:.3f} ns at code {die.window_codes[1]}")
+    print(f"  integrator: Cint {die.c_ref * 1e15:.1f} fF at code {die.c_ref_code}, leakage {die.leak_per_ns * 1e6:.2f} ppm/ns, "
+          f"offset {die.v_offset * 1e3:.3f} mV")
+    print(f"  CDAC: LSB {die.lsb_volts * 1e3:.4f} mV, bits " + " ".join(f"{w / die.lsb_volts:.3f}" for w in die.weights)
+          + ", offset units " + " ".join(f"{w / die.lsb_volts:.3f}" for w in die.offset_weights)
+          + f", sampling gain {die.sample_gain:.4f}, offset {die.sample_offset * 1e3:.3f} mV")
+    print(f"  comparator: threshold {die.threshold * 1e3:.3f} mV")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ReadingError, trim.TrimRejected, OSError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

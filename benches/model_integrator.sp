@@ -1,0 +1,158 @@
+* model_integrator: charge gain, leakage and offset of the real integrator
+* ==============================================================================
+* model_integrator.sp   Gm cell into the integrator with the CDAC as load
+* ==============================================================================
+
+.include ../circuits/bias.sp
+.include ../circuits/level_shifter.sp
+.include ../circuits/gm_cell.sp
+.include ../circuits/ota.sp
+.include ../circuits/cmfb.sp
+.include ../circuits/trim_bank.sp
+.include ../circuits/integrator.sp
+.include ../circuits/cdac.sp
+.include ../circuits/comparator.sp
+
+.param code = 16
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+vvdd   vdd_src  0 {vdd}
+rvdd   vdd_src  vdd 0.1
+vvref  vref_src 0 {vref}
+rvref  vref_src vref 20
+iibias vdd ibias_src {ibias}
+ribias ibias_src ibias 1k
+xdec1  vref 0 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec2  vref 0 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec3  vref 0 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec4  vref 0 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec5  vref 0 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* ------------------------------------------------------------------------------
+* Control signals where the timing block drives them, through kit buffers.
+* The release comes at 10 ns, the first step 0.7 ns later, and the window
+* ends 6.7 ns after the release. lead is ls_edge less hs_edge in ns.
+* ------------------------------------------------------------------------------
+.param lead = 0
+.param ths  = {10.7n + max(0, -lead) * 1n}
+.param tls  = {10.7n + max(0, lead) * 1n}
+vrel   rel_src  0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+vshs   shs_src  0 pwl(0 0 {ths} 0 {ths + 50p} {vdd})
+vsls   sls_src  0 pwl(0 0 {tls} 0 {tls + 50p} {vdd})
+vstp   stp_src  0 pwl(0 0 16.7n 0 16.75n {vdd})
+rrel   rel_src  rel_in 50
+rshs   shs_src  shs_in 50
+rsls   sls_src  sls_in 50
+rstp   stp_src  stp_in 50
+xbrel  rel_in   0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
+xbrst  rel_in   0 0 vdd vdd rst_int sky130_fd_sc_hd__buf_2
+xbshs  shs_in   0 0 vdd vdd step_hs sky130_fd_sc_hd__buf_2
+xbsls  sls_in   0 0 vdd vdd step_ls sky130_fd_sc_hd__buf_2
+xbstp  stp_in   0 0 vdd vdd stop    sky130_fd_sc_hd__buf_2
+
+vt0    t0_src  0 {vdd * (code - 2 * floor(code / 2))}
+rt0    t0_src  t0 50
+vt1    t1_src  0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+rt1    t1_src  t1 50
+vt2    t2_src  0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+rt2    t2_src  t2 50
+vt3    t3_src  0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+rt3    t3_src  t3 50
+vt4    t4_src  0 {vdd * floor(code / 16)}
+rt4    t4_src  t4 50
+
+* CDAC in its sampling pattern with the transfer gates open, comparator idle
+vhigh  high_src 0 {vdd}
+rd7    high_src d7 50
+ro4    high_src o4 50
+rxfer  high_src xfer 50
+vlow   low_src 0 0
+rlow   low_src dlow 50
+
+* ------------------------------------------------------------------------------
+* Front end
+* ------------------------------------------------------------------------------
+xbias   vdd 0 ibias v_init v_vg v_cm vbn_gm i_ota i_cmfb  bias
+xshift  vdd 0 vref v_init preset step_hs step_ls gate_hs gate_ls  level_shifter
+xgm     vdd 0 gate_hs gate_ls gmn gmp v_vg stop vbn_gm  gm_cell
+
+* ammeters between the Gm cell and the virtual grounds
+vamn   gmn vgn 0
+vamp   gmp vgp 0
+
+xint    vdd 0 vgp vgn outp outn v_vg v_cm rst_int t0 t1 t2 t3 t4 i_ota i_cmfb  integrator
+xcdac   vdd 0 vref outp outn xfer d7 dlow dlow dlow dlow dlow dlow dlow
++       o4 dlow dlow dlow dlow topp topn  cdac
+xcmp    vdd 0 topp topn dlow dlow comp_p comp_n  comparator
+
+* wire loads of the macro
+cwgh   gate_hs 0 5f   $ wire estimate
+cwgl   gate_ls 0 5f   $ wire estimate
+cwvgp  vgp     0 10f  $ wire estimate
+cwvgn  vgn     0 10f  $ wire estimate
+cwop   outp    0 20f  $ wire estimate
+cwon   outn    0 20f  $ wire estimate
+
+* ------------------------------------------------------------------------------
+* Charge into the virtual grounds and held output of each conversion
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save outp outn vamn#branch vamp#branch
+
+* One run for each interval, each from its own operating point, because a
+* reset of 14 ns between conversions left a memory of the previous output.
+alterparam lead = 0
+reset
+tran 10p 22n 0 20p
+let vd = v(outp) - v(outn)
+let charge = integ(i(vamp) - i(vamn))
+meas tran q_start find charge at=9.9n
+meas tran q_end find charge at=17.7n
+meas tran v_held find vd at=21.7n
+let q_zero = q_end - q_start
+echo "q_zero = $&q_zero"
+echo "v_zero = $&v_held"
+
+alterparam lead = -2
+reset
+tran 10p 22n 0 20p
+let vd = v(outp) - v(outn)
+let charge = integ(i(vamp) - i(vamn))
+meas tran q_start find charge at=9.9n
+meas tran q_end find charge at=17.7n
+meas tran v_held find vd at=21.7n
+let q_minus = q_end - q_start
+echo "q_minus = $&q_minus"
+echo "v_minus = $&v_held"
+
+alterparam lead = 0.4
+reset
+tran 10p 22n 0 20p
+let vd = v(outp) - v(outn)
+let charge = integ(i(vamp) - i(vamn))
+meas tran q_start find charge at=9.9n
+meas tran q_end find charge at=17.7n
+meas tran v_held find vd at=21.7n
+let q_small = q_end - q_start
+echo "q_small = $&q_small"
+echo "v_small = $&v_held"
+
+alterparam lead = 2
+reset
+tran 10p 42n 0 20p
+let vd = v(outp) - v(outn)
+let charge = integ(i(vamp) - i(vamn))
+meas tran q_start find charge at=9.9n
+meas tran q_end find charge at=17.7n
+meas tran v_held find vd at=21.7n
+let q_plus = q_end - q_start
+echo "q_plus = $&q_plus"
+echo "v_plus = $&v_held"
+meas tran v_late find vd at=41.7n
+echo "v_plus_late = $&v_late"
+.endc
+
+.end
