@@ -138,7 +138,7 @@ def capacitor_deck(header, capacitors, dies, mismatch):
         for name, first, second, value, parameters in capacitors:
             if value is None:
                 lines.append(f"{name}_d{die} d{die}_{first} d{die}_{second} {parameters}")
-    lines += [".control", "show c : capacitance", ".endc", ".end"]
+    lines += [".control", "show c : capacitance", "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -281,7 +281,7 @@ def fit_die(figures, capacitors, values, temp_c):
     bits, offsets, sample_gain, sample_offset = cdac_weights(cdac)
     (threshold,) = need(comparator, "threshold")
     lsb = sum(bits) / 255
-    c_top = np.mean([side_weights(values, capacitors["cdac"], side)[1] for side in ("p", "n")])
+    c_top = np.mean([side_weights(values["cdac"], capacitors["cdac"], side)[1] for side in ("p", "n")])
     shifter = [values["level_shifter"][name] for name in values["level_shifter"]]
     c_shifter = sum(shifter) / 2
 
