@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/rtl/sar_ctrl.vvp
 
-.PHONY: run test setup rtl pytest signoff converge mismatch crossings clean
+.PHONY: run test setup rtl pytest signoff converge mismatch crossings model-corners model-mc clean
 
 # ------------------------------------------------------------------------------
 # Main job: trim the simulated die at 27 C, convert nine intervals at tt
@@ -51,6 +51,17 @@ crossings: setup rtl layout
 	    signoff sim sweeps/alctac.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp --out build/crossings/$$corner$$temp || exit 1; \
 	    signoff sim sweeps/alctac.toml frontend --schematic --corner $$corner --at temp=$$temp --out build/crossings/$$corner$${temp}_frontend || exit 1; \
 	done; done
+
+MODEL_CORNERS := tt slow_hot slow_cold fast_cold
+
+# The model bench at every corner, then the Monte Carlo of its fitted dies
+model-corners: setup rtl layout
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/alctac.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+model-mc: model-corners
+	$(PYTHON) -m alctac.model_mc $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner))
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn core, GDS in build/gds

@@ -52,7 +52,7 @@ save vdd hs_edge ls_edge rst_int step_hs step_ls stop
 foreach trim 4 28
   alterparam code = $trim
   reset
-  tran 5p 14n 0 10p
+  tran 5p 20n 0 10p
   let half = v(vdd)[0]/2
   meas tran release trig v(hs_edge) val=$&half rise=1 targ v(rst_int) val=$&half fall=1
   meas tran step_hs trig v(hs_edge) val=$&half rise=1 targ v(step_hs) val=$&half rise=1
