@@ -63,11 +63,14 @@ rt3    t3_src  t3 50
 vt4    t4_src  0 {vdd * floor(code / 16)}
 rt4    t4_src  t4 50
 
-* CDAC in its sampling pattern with the transfer gates open, comparator idle
+* CDAC in its sampling pattern, comparator idle. The transfer gates close
+* 5 ns after the window and stay closed, so the OTA integrates without the
+* CDAC load as in a conversion and then drives it.
 vhigh  high_src 0 {vdd}
 rd7    high_src d7 50
 ro4    high_src o4 50
-rxfer  high_src xfer 50
+vxfer  xfer_src 0 pwl(0 0 21.7n 0 21.75n {vdd})
+rxfer  xfer_src xfer 50
 vlow   low_src 0 0
 rlow   low_src dlow 50
 
@@ -106,52 +109,52 @@ save outp outn vamn#branch vamp#branch
 * reset of 14 ns between conversions left a memory of the previous output.
 alterparam lead = 0
 reset
-tran 10p 22n 0 20p
+tran 10p 42n 0 100p
 let vd = v(outp) - v(outn)
 let charge = integ(i(vamp) - i(vamn))
 meas tran q_start find charge at=9.9n
 meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=21.7n
+meas tran v_held find vd at=41.7n
 let q_zero = q_end - q_start
 echo "q_zero = $&q_zero"
 echo "v_zero = $&v_held"
 
 alterparam lead = -2
 reset
-tran 10p 22n 0 20p
+tran 10p 42n 0 100p
 let vd = v(outp) - v(outn)
 let charge = integ(i(vamp) - i(vamn))
 meas tran q_start find charge at=9.9n
 meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=21.7n
+meas tran v_held find vd at=41.7n
 let q_minus = q_end - q_start
 echo "q_minus = $&q_minus"
 echo "v_minus = $&v_held"
 
 alterparam lead = 0.4
 reset
-tran 10p 22n 0 20p
+tran 10p 42n 0 100p
 let vd = v(outp) - v(outn)
 let charge = integ(i(vamp) - i(vamn))
 meas tran q_start find charge at=9.9n
 meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=21.7n
+meas tran v_held find vd at=41.7n
 let q_small = q_end - q_start
 echo "q_small = $&q_small"
 echo "v_small = $&v_held"
 
 alterparam lead = 2
 reset
-tran 10p 42n 0 20p
+tran 10p 62n 0 100p
 let vd = v(outp) - v(outn)
 let charge = integ(i(vamp) - i(vamn))
 meas tran q_start find charge at=9.9n
 meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=21.7n
+meas tran v_held find vd at=41.7n
 let q_plus = q_end - q_start
 echo "q_plus = $&q_plus"
 echo "v_plus = $&v_held"
-meas tran v_late find vd at=41.7n
+meas tran v_late find vd at=61.7n
 echo "v_plus_late = $&v_late"
 .endc
 
