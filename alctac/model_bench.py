@@ -23,19 +23,27 @@ from .tester import ROOT, NgspiceTester, SimulationError, log_errors
 
 COMPOSITION = ("integrator",)
 INCLUDE = re.compile(r"^\.include\s+\.\./circuits/(\w+)\.sp\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck_text(bench, header, netlist, vdd=None, temp=None, root=ROOT):
-    """A block deck of benches/ on the signoff header and netlist, at an optional supply and temperature."""
+def deck_text(bench, header, netlist, vdd=None, temp=None, root=ROOT, params=None):
+    """A block deck of benches/ on the signoff header and netlist, at an optional supply and temperature.
+
+    params sets the value of the deck's own .param lines of those names.
+    """
     body = (root / "benches" / bench).read_text().split("\n")
     title, lines = body[0], []
+    params = dict(params or {})
     for line in body[1:]:
         match = INCLUDE.match(line)
-        if not match:
+        setting = PARAM.match(line)
+        if setting and setting[1] in params:
+            lines.append(f".param {setting[1]} = {params.pop(setting[1]):.6g}")
+        elif not match:
             lines.append(line)
         elif match[1] in COMPOSITION:
             lines.append(f'.include "{root / "circuits" / (match[1] + ".sp")}"')
@@ -44,6 +52,8 @@ def deck_text(bench, header, netlist, vdd=None, temp=None, root=ROOT):
         settings.append(f".temp {temp}")
     if vdd is not None:
         settings.append(f".param vdd={vdd}")
+    if params:
+        raise ReadingError(f"{bench} has no .param line for {', '.join(params)}")
     head = [title, f'.include "{header}"'] + settings + [f'.include "{netlist}"']
     return "\n".join(head + lines) + "\n"
 
@@ -77,7 +87,10 @@ def simulate(folder, text):
     return read_figures(log), usage.ru_utime + usage.ru_stime
 
 
-def simulate_all(jobs, workers=4):
+WORKERS = 4
+
+
+def simulate_all(jobs, workers=WORKERS):
     """Runs {name: (folder, text)} on up to four cores. Returns ({name: figures}, CPU seconds)."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(simulate, folder, text) for name, (folder, text) in jobs.items()}
@@ -316,8 +329,8 @@ DRAWS = 5
 def capacitor_jobs(folder, header, netlist_text):
     capacitors = {cell: netlist_capacitors(netlist_text, cell) for cell in CAPACITOR_CELLS}
     every = [part for cell in CAPACITOR_CELLS for part in capacitors[cell]]
-    jobs = {"caps_nominal": (folder / "caps_nominal", capacitor_deck(header, every, 1, False)),
-            "caps_drawn": (folder / "caps_drawn", capacitor_deck(header, capacitors["cdac"], DRAWS, True))}
+    jobs = {("caps_nominal", None): (folder / "caps_nominal", capacitor_deck(header, every, 1, False)),
+            ("caps_drawn", None): (folder / "caps_drawn", capacitor_deck(header, capacitors["cdac"], DRAWS, True))}
     return capacitors, jobs
 
 
@@ -332,14 +345,25 @@ def main():
     conditions = {"corner": (None, None)}
     if (temp, vdd) != (TRIM_TEMP, TRIM_VDD):
         conditions["trim"] = (TRIM_VDD, TRIM_TEMP)
-    jobs = {}
+    capacitors, jobs = capacitor_jobs(folder, header, netlist.read_text())
     for condition, (supply, degrees) in conditions.items():
-        for bench in BLOCKS:
+        for bench in ("model_gm", "model_timing", "model_integrator"):
             jobs[(condition, bench)] = (folder / condition / bench, deck_text(bench + ".sp", header, netlist, supply, degrees))
-    capacitors, cap_jobs = capacitor_jobs(folder, header, netlist.read_text())
-    jobs.update({(name, None): job for name, job in cap_jobs.items()})
     start = os.times()
-    results, block_seconds = simulate_all(jobs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(simulate, *job) for name, job in jobs.items()}
+
+        # The CDAC and the comparator sample at the output common mode that
+        # the bias gives at the same condition.
+        for condition, (supply, degrees) in conditions.items():
+            v_cm = need(futures[(condition, "model_gm")].result()[0], "v_cm")[0]
+            for bench in ("model_cdac", "model_comparator"):
+                job = (folder / condition / bench, deck_text(bench + ".sp", header, netlist, supply, degrees, params={"vcm": v_cm}))
+                jobs[(condition, bench)] = job
+                futures[(condition, bench)] = pool.submit(simulate, *job)
+        done = {name: future.result() for name, future in futures.items()}
+    results = {name: figures for name, (figures, _) in done.items()}
+    block_seconds = sum(seconds for _, seconds in done.values())
     nominal = read_capacitors((folder / "caps_nominal" / "run.log").read_text(),
                               [part for cell in CAPACITOR_CELLS for part in capacitors[cell]], 1)[0]
     values = {cell: {name: nominal[name] for name, *_ in capacitors[cell]} for cell in CAPACITOR_CELLS}

@@ -46,7 +46,7 @@ xgm     vdd 0 gate_hs gate_ls gn gp v_vg stop vbn_gm  gm_cell
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save gate_hs gate_ls v_init vamn#branch vamp#branch
+save gate_hs gate_ls v_init v_cm vamn#branch vamp#branch
 tran 5p 40n 0 10p
 let out = i(vamn) - i(vamp)
 let shift_hs = v(gate_hs) - v(v_init)
@@ -59,6 +59,7 @@ meas tran i_static_ls avg out from=39n to=39.65n
 meas tran va_hs avg shift_hs from=11n to=11.65n
 meas tran va_ls avg shift_ls from=31n to=31.65n
 meas tran v_init_v avg v(v_init) from=11n to=11.65n
+meas tran v_cm_v avg v(v_cm) from=11n to=11.65n
 echo "i_init = $&i_init"
 echo "i_plus = $&i_plus"
 echo "i_minus = $&i_minus"
@@ -67,6 +68,7 @@ echo "i_static_ls = $&i_static_ls"
 echo "va_hs = $&va_hs"
 echo "va_ls = $&va_ls"
 echo "v_init = $&v_init_v"
+echo "v_cm = $&v_cm_v"
 linearize out
 wrdata current.txt out
 .endc
