@@ -206,3 +206,26 @@ def test_bridge_unit_weighs_an_eighth_of_a_top_unit():
     values = {"xtop": unit, "xbridge": 6 * unit, "xlsb": unit, "xfill": 41 * unit}
     coupling, _ = model_bench.side_weights(values, capacitors, "p")
     assert coupling["d0"] / coupling["d3"] == pytest.approx(1 / 8, rel=1e-9)
+
+
+def test_deck_text_drops_leaf_includes_and_sets_params(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "deck.sp").write_text("* title\n.include ../circuits/cdac.sp\n.include ../circuits/integrator.sp\n"
+                                                  ".param vcm = 0.9\nv1 a 0 {vcm}\n.end\n")
+    text = model_bench.deck_text("deck.sp", "/h.spice", "/n.spice", 1.8, 27, root=tmp_path, params={"vcm": 0.83})
+    lines = text.split("\n")
+    assert lines[:5] == ["* title", '.include "/h.spice"', ".temp 27", ".param vdd=1.8", '.include "/n.spice"']
+    assert ".param vcm = 0.83" in lines and ".param vcm = 0.9" not in lines
+    assert not any("cdac.sp" in line for line in lines)
+    assert any(line.endswith('integrator.sp"') for line in lines)
+    with pytest.raises(ReadingError):
+        model_bench.deck_text("deck.sp", "/h.spice", "/n.spice", root=tmp_path, params={"vref": 1.2})
+
+
+def test_seeded_header():
+    from alctac import model_mc
+    header = "* tt\n.param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n"
+    seeded = model_mc.seeded_header(header, 7)
+    assert ".param MC_MM_SWITCH=1" in seeded and ".option seed=7 reltol=1e-4" in seeded
+    with pytest.raises(ReadingError):
+        model_mc.seeded_header("* tt\n.option seed=1\n", 7)
