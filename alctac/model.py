@@ -38,11 +38,11 @@ with W_a and W_b simulated at trim codes a and b.
 Integrator. The held differential output at the transfer, a hold time t_h
 after the window, is
 
-    (3)  V_h = Q(T) / C_e(c) * (1 - lambda * t_h) + V_x,
-         C_e(c) = C_r * n(c) / n(r)
+    (3)  V_h = Q(T) / C_e(c) * (1 - lambda * t_h) + V_x
 
-C_e is the effective Cint, which holds the OTA's finite-gain error, measured at
-trim code r. lambda is the leakage per ns and V_x the integrator's own output
+C_e is the effective Cint, which holds the OTA's finite-gain error. It is
+simulated at a few trim codes and taken piecewise linear in n(c) between
+them. lambda is the leakage per ns and V_x the integrator's own output
 offset.
 
 Conversion. The top plates sample V_h with gain g_s and offset v_s. The offset
@@ -122,8 +122,8 @@ class Die:
     window_ns: tuple
 
     # integrator (F, 1/ns, ns, V)
-    c_ref: float
-    c_ref_code: int
+    cint_codes: tuple
+    cint_values: tuple
     leak_per_ns: float
     hold_ns: float
     v_offset: float
@@ -153,6 +153,10 @@ class Die:
         self.offset_weights = tuple(float(weight) for weight in self.offset_weights)
         self.window_codes = tuple(int(code) for code in self.window_codes)
         self.window_ns = tuple(float(window) for window in self.window_ns)
+        self.cint_codes = tuple(int(code) for code in self.cint_codes)
+        self.cint_values = tuple(float(value) for value in self.cint_values)
+        if len(self.cint_codes) < 2 or len(self.cint_values) != len(self.cint_codes) or list(self.cint_codes) != sorted(set(self.cint_codes)):
+            raise ReadingError(f"Cint needs two or more rising trim codes with one value each: {self.cint_codes} {self.cint_values}")
         if len(self.weights) != BITS or len(self.offset_weights) != OFFSET_BITS:
             raise ReadingError(f"need {BITS} bit weights and {OFFSET_BITS} offset weights, got {len(self.weights)} and {len(self.offset_weights)}")
         if len(self.window_codes) != 2 or len(self.window_ns) != 2 or self.window_codes[0] == self.window_codes[1]:
@@ -161,7 +165,7 @@ class Die:
             raise ReadingError(f"every CDAC weight must be positive: {self.weights} {self.offset_weights}")
         if self.gain_plus <= 0 or self.gain_minus <= 0 or self.loop_share <= 0 or self.loop_share_minus <= 0:
             raise ReadingError(f"the Gm cell must give positive signal currents: {self.gain_plus:.4g} A and {self.gain_minus:.4g} A")
-        if self.c_ref <= 0 or self.sample_gain <= 0 or self.va <= 0:
+        if min(self.cint_values) <= 0 or self.sample_gain <= 0 or self.va <= 0:
             raise ReadingError("Cint, the sampling gain and Va must be positive")
 
     @property
@@ -183,7 +187,14 @@ class Die:
         return window_a + (window_b - window_a) * share
 
     def cint(self, code):
-        return self.c_ref * nominal_cint(code) / nominal_cint(self.c_ref_code)
+        points = [nominal_cint(known) for known in self.cint_codes]
+        share = np.interp(nominal_cint(code), points, self.cint_values, left=np.nan, right=np.nan) / nominal_cint(code)
+        if np.isnan(share):
+            # outside the simulated codes, the nearest segment is extended
+            index = 0 if code < self.cint_codes[0] else -2
+            slope = (self.cint_values[index + 1] - self.cint_values[index]) / (points[index + 1] - points[index])
+            return self.cint_values[index] + slope * (nominal_cint(code) - points[index])
+        return float(share * nominal_cint(code))
 
     # ---- equations (1) to (4) ---------------------------------------------------
     def charge(self, interval_ns, code):

@@ -190,6 +190,7 @@ def read_capacitors(log, capacitors, dies):
 BLOCKS = ("model_gm", "model_timing", "model_integrator", "model_cdac", "model_comparator")
 WINDOW_CODES = (4, 28)
 INTEGRATOR_CODE = 16
+CINT_CODES = (4, 28)
 INTEGRATOR_WINDOW_NS = 6.7
 INTEGRATOR_GAP_NS = 0.7
 INTEGRATOR_SMALL_NS = 0.4
@@ -282,6 +283,12 @@ def fit_die(figures, capacitors, values, temp_c):
     if v_plus <= v_minus or q_plus <= q_minus:
         raise ReadingError(f"the integrator does not follow the interval: {v_minus} V at -2 ns, {v_plus} V at +2 ns")
     c_ref = (q_plus - q_minus) / (v_plus - v_minus)
+    cint = {INTEGRATOR_CODE: c_ref}
+    for code in CINT_CODES:
+        charge, held = need(integrator, f"q_plus_{code}", f"v_plus_{code}")
+        if held <= v_zero or charge <= q_zero:
+            raise ReadingError(f"the integrator does not follow the interval at trim code {code}")
+        cint[code] = (charge - q_zero) / (held - v_zero)
     gain_plus, gain_minus = i_plus - i_static, i_static - i_minus
     saturation = 1 - math.exp(-INTEGRATOR_SMALL_NS / model.EDGE_NS)
     plus, small = q_plus - q_zero, q_small - q_zero
@@ -303,7 +310,7 @@ def fit_die(figures, capacitors, values, temp_c):
         loop_share=share, loop_share_minus=share_minus, q_edge=q_edge, q_inject=q_inject, va=0.5 * (va_hs + va_ls),
         gap_ns=gap_ns, skew_ns=(step_ls - step_hs) * 1e9, window_codes=WINDOW_CODES,
         window_ns=((window_a - release) * 1e9, (window_b - release_b) * 1e9),
-        c_ref=c_ref, c_ref_code=INTEGRATOR_CODE, leak_per_ns=leak, hold_ns=HOLD_NS, v_offset=v_zero - q_zero / c_ref,
+        cint_codes=tuple(sorted(cint)), cint_values=tuple(cint[code] for code in sorted(cint)), leak_per_ns=leak, hold_ns=HOLD_NS, v_offset=v_zero - q_zero / c_ref,
         weights=tuple(bits), offset_weights=tuple(offsets), sample_gain=sample_gain, sample_offset=sample_offset,
         threshold=threshold, sigma_comparator=COMPARATOR_NOISE_LSB * lsb,
         sigma_charge=CHARGE_NOISE_LSB * lsb * c_ref / sample_gain, c_top=float(c_top), c_shifter=c_shifter, temp_c=temp_c)
@@ -422,7 +429,8 @@ def print_die(die, corner):
           f"injected {die.q_inject * 1e15:.2f} fC")
     print(f"  timing: gap {die.gap_ns:.3f} ns, skew {die.skew_ns * 1e3:.2f} ps, window {die.window_ns[0]:.3f} ns at code "
           f"{die.window_codes[0]} and {die.window_ns[1]:.3f} ns at code {die.window_codes[1]}")
-    print(f"  integrator: Cint {die.c_ref * 1e15:.1f} fF at code {die.c_ref_code}, leakage {die.leak_per_ns * 1e6:.2f} ppm/ns, "
+    cints = ", ".join(f"{value * 1e15:.1f} fF at {code}" for code, value in zip(die.cint_codes, die.cint_values))
+    print(f"  integrator: Cint {cints}, leakage {die.leak_per_ns * 1e6:.2f} ppm/ns, "
           f"offset {die.v_offset * 1e3:.3f} mV")
     print(f"  CDAC: LSB {die.lsb_volts * 1e3:.4f} mV, bits " + " ".join(f"{w / die.lsb_volts:.3f}" for w in die.weights)
           + ", offset units " + " ".join(f"{w / die.lsb_volts:.3f}" for w in die.offset_weights)

@@ -156,6 +156,31 @@ echo "q_plus = $&q_plus"
 echo "v_plus = $&v_held"
 meas tran v_late find vd at=61.7n
 echo "v_plus_late = $&v_late"
+
+* Effective Cint at trim codes 4 and 28, with hs leading by 2 ns
+alterparam lead = 2
+alterparam code = 4
+reset
+tran 10p 42n 0 100p
+let vd = v(outp) - v(outn)
+let charge = integ(i(vamp) - i(vamn))
+meas tran q_start find charge at=9.9n
+meas tran q_end find charge at=17.7n
+meas tran v_held find vd at=41.7n
+let q_plus_4 = q_end - q_start
+echo "q_plus_4 = $&q_plus_4"
+echo "v_plus_4 = $&v_held"
+alterparam code = 28
+reset
+tran 10p 42n 0 100p
+let vd = v(outp) - v(outn)
+let charge = integ(i(vamp) - i(vamn))
+meas tran q_start find charge at=9.9n
+meas tran q_end find charge at=17.7n
+meas tran v_held find vd at=41.7n
+let q_plus_28 = q_end - q_start
+echo "q_plus_28 = $&q_plus_28"
+echo "v_plus_28 = $&v_held"
 .endc
 
 .end

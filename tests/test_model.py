@@ -21,7 +21,8 @@ def ideal_die(**changes):
     fields = dict(
         i_plus=SIGNAL_A, i_minus=-SIGNAL_A, i_static=0.0, i_init=0.0, loop_share=1.0, loop_share_minus=1.0,
         q_edge=0.0, q_inject=0.0, va=0.2, gap_ns=0.7, skew_ns=0.0, window_codes=(4, 28), window_ns=(6.0, 8.0),
-        c_ref=CINT * model.nominal_cint(16) / model.nominal_cint(16), c_ref_code=16, leak_per_ns=0.0, hold_ns=50.0,
+        cint_codes=(4, 16, 28), cint_values=tuple(CINT * model.nominal_cint(code) / model.nominal_cint(16) for code in (4, 16, 28)),
+        leak_per_ns=0.0, hold_ns=50.0,
         v_offset=0.0, weights=tuple(LSB_V * 2 ** bit for bit in range(8)),
         offset_weights=tuple(LSB_V * 2 ** bit for bit in range(5)), sample_gain=1.0, sample_offset=0.0, threshold=0.0)
     fields.update(changes)
@@ -100,7 +101,7 @@ def test_static_current_is_an_offset_not_a_gain():
 
 def test_production_trim_on_a_slow_die():
     # Cint 10 % short of nominal: the trim must pick a larger code
-    die = ideal_die(c_ref=0.9 * CINT)
+    die = ideal_die(cint_values=tuple(0.9 * CINT * model.nominal_cint(code) / model.nominal_cint(16) for code in (4, 16, 28)))
     result = trim.run(model.ModelTester(die))
     assert result.trim_cint > 16
     assert abs(result.trimmed_lsb_ps - 20.0) < 0.6
@@ -130,9 +131,10 @@ def test_parameters_round_trip():
 
 
 @pytest.mark.parametrize("change", [
-    lambda fields: fields.pop("c_ref"),
-    lambda fields: fields.update(c_ref="640f"),
-    lambda fields: fields.update(c_ref=None),
+    lambda fields: fields.pop("cint_values"),
+    lambda fields: fields.update(cint_values=["640f", 1e-12, 2e-12]),
+    lambda fields: fields.update(cint_values=None),
+    lambda fields: fields.update(cint_codes=[16, 4, 28]),
     lambda fields: fields.update(weights=[1e-3] * 7),
     lambda fields: fields.update(weights=[float("nan")] * 8),
     lambda fields: fields.update(i_plus=-1e-4),
@@ -229,3 +231,14 @@ def test_seeded_header():
     assert ".param MC_MM_SWITCH=1" in seeded and ".option seed=7 reltol=1e-4" in seeded
     with pytest.raises(ReadingError):
         model_mc.seeded_header("* tt\n.option seed=1\n", 7)
+
+
+def test_cint_between_and_beyond_the_simulated_codes():
+    # 600 fF at code 4 and 700 fF at code 28, linear in the nominal Cint
+    die = ideal_die(cint_codes=(4, 28), cint_values=(600e-15, 700e-15))
+    middle = model.nominal_cint(16)
+    expected = 600e-15 + 100e-15 * (middle - model.nominal_cint(4)) / (model.nominal_cint(28) - model.nominal_cint(4))
+    assert die.cint(16) == pytest.approx(expected, rel=1e-9)
+    beyond = 600e-15 + 100e-15 * (model.nominal_cint(31) - model.nominal_cint(4)) / (model.nominal_cint(28) - model.nominal_cint(4))
+    assert die.cint(31) == pytest.approx(beyond, rel=1e-9)
+    assert die.cint(0) < 600e-15
