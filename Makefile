@@ -53,15 +53,17 @@ crossings: setup rtl layout
 	done; done
 
 MODEL_CORNERS := tt slow_hot slow_cold fast_cold
+MODEL_OUT     ?= build/model
 
-# The model bench at every corner, then the Monte Carlo of its fitted dies
+# The model bench at every corner, then the Monte Carlo of the dies that
+# those runs fitted
 model-corners: setup rtl layout
 	@for corner in $(MODEL_CORNERS); do \
-	    signoff sim signoff/alctac.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	    signoff sim signoff/alctac.toml model --corner $$corner --out $(MODEL_OUT)/$$corner || exit 1; \
 	done
 
-model-mc: model-corners
-	$(PYTHON) -m alctac.model_mc $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner))
+model-mc:
+	$(PYTHON) -m alctac.model_mc $(foreach corner,$(MODEL_CORNERS),$(MODEL_OUT)/$(corner)/spec/model/$(corner))
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn core, GDS in build/gds

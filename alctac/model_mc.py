@@ -30,20 +30,17 @@ DIES = 1000
 SEED = 20261222
 SEEDS = range(1, 21)
 UNDRAWN_LSB = 0.5
-MIM_SIGMA = 4.7e-3 / math.sqrt((2 + 0.0) * (2 + 0.0))
-UNITS = (1 / 8, 1 / 4, 1 / 2, 1, 2, 4, 8, 16)
-OFFSET_UNITS = (1 / 8, 1 / 4, 1 / 2, 1, 2)
+# 2 um x 2 um units
+MIM_SIGMA = 4.7e-3 / 2.0
+UNITS = (1, 2, 4, 1, 2, 4, 8, 16)
+OFFSET_UNITS = (1, 2, 4, 8, 16)
 EDGE_NS = 2.4
 NOISE_DRAWS = 2000
 
 
 def unit_scale(rng, units):
-    """Relative weight of a bit of the given top-plate units, from its own unit draws (both sides)."""
-    scales = []
-    for count in units:
-        cells = max(1, round(count * 8)) if count < 1 else round(count)
-        scales.append(1 + rng.normal(0, MIM_SIGMA / math.sqrt(2 * cells)))
-    return np.array(scales)
+    """Relative weight of each bit from its own unit draws on both sides, for its count of units per side."""
+    return np.array([1 + rng.normal(0, MIM_SIGMA / math.sqrt(2 * count)) for count in units])
 
 
 def draw(die, rng, front, comparator):

@@ -242,3 +242,21 @@ def test_cint_between_and_beyond_the_simulated_codes():
     beyond = 600e-15 + 100e-15 * (model.nominal_cint(31) - model.nominal_cint(4)) / (model.nominal_cint(28) - model.nominal_cint(4))
     assert die.cint(31) == pytest.approx(beyond, rel=1e-9)
     assert die.cint(0) < 600e-15
+
+
+def test_monte_carlo_of_an_ideal_die(tmp_path):
+    from alctac import model_mc
+    (tmp_path / "die_corner.json").write_text(ideal_die().to_json())
+    figures = model_mc.run(tmp_path, front_sigma=0.0, comparator_sigma=0.0, dies=20)
+    assert figures["yield_pct"] == 100.0 and figures["rejected"] == 0
+    assert figures["precision_lsb"][1] < 1e-9
+    assert abs(figures["offset_mean_lsb"]) < 1.5
+
+
+def test_monte_carlo_offsets_spread_and_clip(tmp_path):
+    # a 40 LSB offset sigma exceeds the 5-bit offset trim on many dies
+    from alctac import model_mc
+    (tmp_path / "die_corner.json").write_text(ideal_die().to_json())
+    figures = model_mc.run(tmp_path, front_sigma=40.0, comparator_sigma=0.0, dies=200)
+    assert 30 < figures["offset_sigma_lsb"] < 50
+    assert figures["rejected"] > 20
