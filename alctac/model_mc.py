@@ -19,6 +19,7 @@ import dataclasses
 import math
 import pathlib
 import re
+import shutil
 import sys
 
 import numpy as np
@@ -67,16 +68,24 @@ def seeded_header(header_text, seed):
 
 def mismatch_offsets(folder, die, seeds=SEEDS):
     """Offsets in LSB at 27 C and 1.8 V of the Gm cell and of the comparator, one for each seed."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     header_text, netlist = (folder / "header.spice").read_text(), folder / "cells.spice"
+
+    # ngspice needs the settings that signoff gave the bench (the kit's models
+    # fail without its compatibility mode), which it keeps above the run folder.
+    settings = next((parent / "spice" / ".spiceinit" for parent in folder.parents if (parent / "spice" / ".spiceinit").exists()), None)
+    if settings is None:
+        raise ReadingError(f"no spice/.spiceinit above {folder}")
     jobs = {}
     for seed in seeds:
         header = folder / "mismatch" / f"header_{seed}.spice"
         header.parent.mkdir(parents=True, exist_ok=True)
         header.write_text(seeded_header(header_text, seed))
         for bench in ("model_gm", "model_comparator"):
-            jobs[(bench, seed)] = (folder / "mismatch" / f"{bench}_{seed}",
-                                   model_bench.deck_text(bench + ".sp", header, netlist, 1.8, 27))
+            run = folder / "mismatch" / f"{bench}_{seed}"
+            run.mkdir(parents=True, exist_ok=True)
+            shutil.copy(settings, run / ".spiceinit")
+            jobs[(bench, seed)] = (run, model_bench.deck_text(bench + ".sp", header, netlist, 1.8, 27))
     results, seconds = model_bench.simulate_all(jobs)
     window = die.window(trim.START_CODE) - die.gap_ns
     front, comparator = [], []

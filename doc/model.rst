@@ -119,9 +119,100 @@ drawn ones, at the same trim.
 3 Results
 ---------
 
-``RESULTS_PLACEHOLDER``
+``The model bench was run once at each corner on commit b7a0fe7, with
+``signoff sim signoff/alctac.toml model --corner CORNER --out
+build/runs/model3_CORNER``, one corner after the other on four cores. The
+drawn blocks are simulated from their extracted layout and the others from
+their schematics, in the block decks and in the whole-circuit conversions
+alike. The table below gives the trim that the model die chose at 27 C and
+1.8 V, the codes at -2 and +2 ns of the model and of the transistors with
+that trim at the corner, and the figures of the run.
+
+=========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
+Corner     Trim  Offset  Model codes   Transistor    Agree  INL    DNL        LSB error  Offset  CPU
+                         (-2, +2 ns)   codes                (LSB)  (LSB)      (%)        (LSB)   (s)
+=========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
+tt         13    0       28, 226       29, 226       1      0.28   0.12       +0.94      -0.14   237
+slow_hot   4     0       33, 222       33, 222       0      0.33   0.10       +5.94      -0.12   298
+slow_cold  4     0       27, 227       26, 228       1      0.52   0.10       -0.13      -0.12   319
+fast_cold  26    0       25, 230       25, 230       0      0.29   0.13       -2.30      -0.18   401
+=========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
+
+Agree is model.agreement_lsb (model and transistors), INL and DNL are
+model.inl_lsb and model.dnl_lsb, the worst over the nominal CDAC and five
+drawn ones (model), LSB error is the trimmed LSB at the corner against 20 ps
+(model), and Offset is the offset before trim at 27 C on the nominal die
+(model). CPU is the ngspice time of the run: the block decks and the
+conversion deck, whose two conversions take 123 to 155 CPU s. Every
+row of the bench is met at every corner. The runs at slow_hot and fast_cold
+exceed the 6 CPU minutes aimed for by up to 41 s, because every block deck
+runs twice there, once at the corner and once at 27 C and 1.8 V for the trim.
+
+The trim codes agree with those of the CI convert and trim benches on the
+transistors (12 and 13 at tt, 4 and 5 on the slow dies, 26 and 27 on the
+fast dies), and the predicted trimmed LSB error with their lsb_drift
+(-0.77, +6.07, -1.48 and -2.76 % at tt, slow_hot, slow_cold and
+fast_cold), except that the model reads 1.35 points higher at slow_cold. The INL comes
+mostly from the edge charge ``q_e`` (-1.1 to -2.2 fC, largest at
+slow_cold): the charge of a +0.4 ns interval in the integrator deck is that
+much larger than the share of the +2 ns one, and the model puts it in as a
+step of 2 ``q_e`` at zero, spread over 0.1 ns. The slopes on either side of
+zero nearly agree. The Gm cell gives 0.8 % more current for +Va than for -Va
+at tt and 1.35 to 1.57 % at the other corners into held outputs, but in the
+loop ``k_+`` is lower than ``k_-`` by about as much, so ``k_+ G_+`` and
+``k_- G_-`` agree within 0.02 %.
+
+The planted fault cdac_bit_short (tests/cases/cdac_bit_short.patch, d5 one
+unit short on both sides) was applied to a copy of the project under
+build/runs/fault_copy and run with ``signoff sim signoff/alctac.toml model
+--corner tt`` on commit a32f4f7. It read an INL of 5.57 LSB and a DNL of
+8.22 LSB (model), so the inl row failed, and the agreement stayed at 0 LSB
+(model and transistors, codes 18 and 237), because the model reads the
+CDAC from the same netlist.
+``
 
 4 Monte Carlo
 -------------
 
-``MC_PLACEHOLDER``
+````make model-mc`` runs alctac/model_mc.py on the dies that the four model
+bench runs of section 3 fitted (build/model/CORNER links to
+build/runs/model3_CORNER, the folders that ``make model-corners`` writes).
+It was run once, in 88 s on four cores. Each die gets an offset, a CDAC draw
+and the noise of equation (5), and the same draw is used for its 27 C die,
+which the production trim trims, and for its corner die, which converts.
+
+The offset is drawn from the spread of the blocks that can be simulated
+cheaply with the kit's mismatch: benches/model_gm.sp and
+benches/model_comparator.sp at 27 C and 1.8 V on the tt process, seeds 1 to
+20 (308 CPU s). The Gm cell's static current over the window gave a mean of
++0.79 LSB and a sigma of 2.90 LSB (-3.45 to +5.75 LSB), and the comparator
+threshold a sigma of 0.23 LSB. The OTA, CMFB, bias and level shifters are
+not drawn, and 0.5 LSB sigma from the budget of the architecture stands in
+for them. Note that this understates the offset: the trim offsets of
+doc/mismatch.rst, over ten samples of the whole circuit on transistors, span
+-12 to +10 LSB. The CDAC units get the kit's MIM mismatch (0.235 % for one
+2 um unit). The seed of the die draws is 20261222, and 1000 dies were drawn
+at each corner. The table below gives the results (model).
+
+=========  ==============  ========  =======  ===============  ============
+Corner     Offset before   Rejected  Clipped  Trimmed LSB      Precision at
+           trim, sigma     by trim   at       error (%)        2 ns, worst
+           (LSB)                     2.4 ns                    (LSB rms)
+=========  ==============  ========  =======  ===============  ============
+tt         2.81            0         0        -1.23 to +1.07   0.423
+slow_hot   2.26            0         0        +5.93 to +6.13   0.498
+slow_cold  2.26            0         0        -0.08 to +0.10   0.488
+fast_cold  3.57            0         0        -3.74 to -2.16   0.360
+=========  ==============  ========  =======  ===============  ============
+
+The offset is given in codes at trim code 16 before the trim, so it scales
+with the pre-trim LSB of each process. Every die of every corner trims
+within the 5-bit offset range and converts -2.4 and +2.4 ns without
+clipping, a clipping yield of 100 % over 1000 dies. The precision excludes
+quantization. It rests on the noise budget of the architecture for the Gm
+cell, the OTA and the comparator, with the kT/C of the level-shifter
+presets and of the CDAC computed from the netlist's capacitors, and it
+meets the 0.6 LSB of the specification at every corner. The trimmed LSB
+error at slow_hot misses the 4 % of the stretch row on every die, as the
+transistor runs of doc/mismatch.rst do.
+``
