@@ -35,8 +35,8 @@ Window. The RC window scales with the nominal Cint of the trim code,
 
 with W_a and W_b simulated at trim codes a and b.
 
-Integrator. The held differential output at the transfer, a hold time t_h
-after the window, is
+Integrator. The held differential output at the sample, a hold time t_h
+after the point where C_e was read, is
 
     (3)  V_h = Q(T) / C_e(c) * (1 - lambda * t_h) + V_x
 
