@@ -46,11 +46,12 @@ the point where the integrator deck reads it (25 ns after the window, the
 last 20 ns of them on the CDAC), is::
 
     (3)  V_h = Q(T) / C_e(c) (1 - lambda t_h) + V_x
-         C_e(c) = C_r n(c) / n(16)
 
-``C_e`` is the effective Cint, which includes the finite gain of the OTA, ``C_r`` its
-value at code 16, lambda the leakage per ns and ``V_x`` the integrator's own
-output offset.
+``C_e`` is the effective Cint, which includes the finite gain of the OTA. It is
+simulated at trim codes 4, 16 and 28 and taken piecewise linear in n(c)
+between them, because it does not follow n(c) in proportion (at fast_cold it
+is 1.8 % above proportion at code 4 and 1.9 % below at code 28). lambda is
+the leakage per ns and ``V_x`` the integrator's own output offset.
 
 The top plates sample ``V_h`` with gain ``g_s`` and offset v_s. The offset section
 shifts them by O(t) when it returns from 16 + t to 16 units (t is
@@ -98,8 +99,8 @@ follows.
      - benches/model_gm.sp: bias, both level shifters and the Gm cell, its outputs held at ``v_vg`` as the OTA holds them, stepped hs first, then ls first
    * - g, s, ``W_a``, ``W_b``
      - benches/model_timing.sp: the timing block driven through 50 ohm, at trim codes 4 and 28
-   * - ``C_r``, ``k_+``, ``k_-``, ``q_e``, ``q_x``, lambda, ``V_x``
-     - benches/model_integrator.sp: bias, level shifters, Gm cell, OTA, CMFB and trim bank at code 16, intervals 0, -2, +0.4 and +2 ns, each from its own operating point, the charge read by ammeters between the Gm cell and the virtual grounds. The CDAC is connected 5 ns after the window, as in a conversion
+   * - ``C_e``, ``k_+``, ``k_-``, ``q_e``, ``q_x``, lambda, ``V_x``
+     - benches/model_integrator.sp: bias, level shifters, Gm cell, OTA, CMFB and trim bank at code 16 with intervals 0, -2, +0.4 and +2 ns, and at codes 4 and 28 with +2 ns, each from its own operating point, the charge read by ammeters between the Gm cell and the virtual grounds. The CDAC is connected 5 ns after the window, as in a conversion
    * - ``w_k``, ``w_o,j``, ``g_s``, ``v_s``
      - benches/model_cdac.sp: the CDAC with the comparator as load, one bit changed every 4 ns after sampling, then a 0.4 V sample, at the ``v_cm`` of the bias deck
    * - ``V_th``
@@ -111,7 +112,7 @@ follows.
 
 The bench trims the model die at 27 C and 1.8 V with alctac/trim.py, then
 runs one whole-circuit transient with conversions at -2 and +2 ns at the
-corner with that ``trim_cint`` and trim_offset. model.agreement_lsb is the larger
+corner with that ``trim_cint`` and ``trim_offset``. model.agreement_lsb is the larger
 of the two differences between the model codes and the transistor codes.
 model.inl_lsb and model.dnl_lsb are the worst over the nominal CDAC and five
 drawn ones, at the same trim.
@@ -119,7 +120,7 @@ drawn ones, at the same trim.
 3 Results
 ---------
 
-``The model bench was run once at each corner on commit b7a0fe7, with
+The model bench was run once at each corner on commit b7a0fe7, with
 ``signoff sim signoff/alctac.toml model --corner CORNER --out
 build/runs/model3_CORNER``, one corner after the other on four cores. The
 drawn blocks are simulated from their extracted layout and the others from
@@ -144,9 +145,9 @@ drawn ones (model), LSB error is the trimmed LSB at the corner against 20 ps
 (model), and Offset is the offset before trim at 27 C on the nominal die
 (model). CPU is the ngspice time of the run: the block decks and the
 conversion deck, whose two conversions take 123 to 155 CPU s. Every
-row of the bench is met at every corner. The runs at slow_hot and fast_cold
-exceed the 6 CPU minutes aimed for by up to 41 s, because every block deck
-runs twice there, once at the corner and once at 27 C and 1.8 V for the trim.
+row of the bench is met at every corner. The run at fast_cold exceeds the
+6 CPU minutes aimed for by 41 s, because every block deck runs twice away
+from tt, once at the corner and once at 27 C and 1.8 V for the trim.
 
 The trim codes agree with those of the CI convert and trim benches on the
 transistors (12 and 13 at tt, 4 and 5 on the slow dies, 26 and 27 on the
