@@ -328,6 +328,11 @@ def drawn_die(die, values, nominal, capacitors):
 # Bench
 # ------------------------------------------------------------------------------
 TRIM_TEMP = 27
+
+# The timing and the comparator only move the offset, by well under 0.2 LSB
+# between 27 C and a corner, so the die for the trim takes them from the
+# corner to save two decks.
+CORNER_ONLY = ("model_timing", "model_comparator")
 TRIM_VDD = 1.8
 AGREEMENT_NS = [-2.0, 2.0]
 DRAWS = 5
@@ -355,7 +360,8 @@ def main():
     capacitors, jobs = capacitor_jobs(folder, header, netlist.read_text())
     for condition, (supply, degrees) in conditions.items():
         for bench in ("model_gm", "model_timing", "model_integrator"):
-            jobs[(condition, bench)] = (folder / condition / bench, deck_text(bench + ".sp", header, netlist, supply, degrees))
+            if condition == "corner" or bench not in CORNER_ONLY:
+                jobs[(condition, bench)] = (folder / condition / bench, deck_text(bench + ".sp", header, netlist, supply, degrees))
     start = os.times()
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(simulate, *job) for name, job in jobs.items()}
@@ -365,6 +371,8 @@ def main():
         for condition, (supply, degrees) in conditions.items():
             v_cm = need(futures[(condition, "model_gm")].result()[0], "v_cm")[0]
             for bench in ("model_cdac", "model_comparator"):
+                if condition != "corner" and bench in CORNER_ONLY:
+                    continue
                 job = (folder / condition / bench, deck_text(bench + ".sp", header, netlist, supply, degrees, params={"vcm": v_cm}))
                 jobs[(condition, bench)] = job
                 futures[(condition, bench)] = pool.submit(simulate, *job)
@@ -378,7 +386,7 @@ def main():
 
     dies = {}
     for condition, (_, degrees) in conditions.items():
-        figures = {bench: results[(condition, bench)] for bench in BLOCKS}
+        figures = {bench: results[(condition if (condition, bench) in results else "corner", bench)] for bench in BLOCKS}
         dies[condition] = fit_die(figures, capacitors, values, temp if degrees is None else degrees)
         (folder / f"die_{condition}.json").write_text(dies[condition].to_json())
     die = dies["corner"]

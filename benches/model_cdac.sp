@@ -73,7 +73,7 @@ cwtopn   topn 0 5f   $ wire estimate
 .control
 set num_threads=1
 save topp topn
-tran 10p 84n 0 20p
+tran 10p 84n 0 50p
 let top = v(topp) - v(topn)
 meas tran top_00 find top at=11.9n
 meas tran top_01 find top at=15.9n
