@@ -214,7 +214,7 @@ def need(figures, *names):
 
 
 def cdac_weights(figures):
-    """(bit weights d7 to d0 as a list for d0 first, offset weights o0 first, sampling gain, sampling offset)."""
+    """(weights of d0 to d7, weights of o0 to o4, sampling gain, sampling offset), in V at the top plates."""
     top = need(figures, *[f"top_{index:02d}" for index in range(TOP_POINTS)])
     steps = np.diff(top[:14])
     # d7 and o4 fall, every other bit rises, and setting a bit lowers the top plates

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_model.py  Known answers of the error model and its bench
 # ------------------------------------------------------------------------------
-import dataclasses
 import json
 
 import numpy as np
