@@ -85,8 +85,8 @@ LSB b. ``INL_k`` is (``T_k`` - a - b k) / b, and ``DNL_k`` is (``T_(k+1)`` - ``T
 Every parameter is read from a short deck that the bench runs at the corner,
 through the header and netlist that signoff supplies, so the drawn blocks
 (``gm_cell``, ota, cmfb, ``trim_bank``) are simulated from their extraction. When the
-corner is not at 27 C and 1.8 V, the same decks run again there on the
-corner's process for the model die that the trim uses. The sources are as
+corner is not at 27 C and 1.8 V, the Gm, integrator and CDAC decks run again
+there on the corner's process for the model die that the trim uses. The sources are as
 follows.
 
 .. list-table::
@@ -120,23 +120,24 @@ drawn ones, at the same trim.
 3 Results
 ---------
 
-The model bench was run once at each corner on commit b7a0fe7, with
-``signoff sim signoff/alctac.toml model --corner CORNER --out
-build/runs/model3_CORNER``, one corner after the other on four cores. The
-drawn blocks are simulated from their extracted layout and the others from
-their schematics, in the block decks and in the whole-circuit conversions
-alike. The table below gives the trim that the model die chose at 27 C and
-1.8 V, the codes at -2 and +2 ns of the model and of the transistors with
-that trim at the corner, and the figures of the run.
+The model bench was run once at each corner on commit 3aacc82 (later
+commits change no code that the bench runs), with ``signoff sim
+signoff/alctac.toml model --corner CORNER --out build/runs/model4_CORNER``,
+one corner after the other on four cores. The drawn blocks are simulated
+from their extracted layout and the others from their schematics, in the
+block decks and in the whole-circuit conversions alike. The table below
+gives the trim that the model die chose at 27 C and 1.8 V, the codes at -2
+and +2 ns of the model and of the transistors with that trim at the corner,
+and the figures of the run.
 
 =========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
 Corner     Trim  Offset  Model codes   Transistor    Agree  INL    DNL        LSB error  Offset  CPU
                          (-2, +2 ns)   codes                (LSB)  (LSB)      (%)        (LSB)   (s)
 =========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
-tt         13    0       28, 226       29, 226       1      0.28   0.12       +0.94      -0.14   237
-slow_hot   4     0       33, 222       33, 222       0      0.33   0.10       +5.94      -0.12   298
-slow_cold  4     0       27, 227       26, 228       1      0.52   0.10       -0.13      -0.12   319
-fast_cold  26    0       25, 230       25, 230       0      0.29   0.13       -2.30      -0.18   401
+tt         13    0       28, 226       29, 226       1      0.28   0.12       +0.96      -0.14   238
+slow_hot   4     0       33, 222       33, 222       0      0.32   0.10       +5.95      -0.12   311
+slow_cold  4     0       27, 227       26, 228       1      0.51   0.11       -0.13      -0.12   334
+fast_cold  26    0       25, 230       25, 230       0      0.29   0.13       -2.32      -0.17   296
 =========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
 
 Agree is model.agreement_lsb (model and transistors), INL and DNL are
@@ -144,10 +145,12 @@ model.inl_lsb and model.dnl_lsb, the worst over the nominal CDAC and five
 drawn ones (model), LSB error is the trimmed LSB at the corner against 20 ps
 (model), and Offset is the offset before trim at 27 C on the nominal die
 (model). CPU is the ngspice time of the run: the block decks and the
-conversion deck, whose two conversions take 123 to 155 CPU s. Every
-row of the bench is met at every corner. The run at fast_cold exceeds the
-6 CPU minutes aimed for by 41 s, because every block deck runs twice away
-from tt, once at the corner and once at 27 C and 1.8 V for the trim.
+conversion deck, whose two conversions take 146 to 161 CPU s. Every row of
+the bench is met at every corner, and every run stays within the 6 CPU
+minutes aimed for. Away from tt the gm, integrator and CDAC decks run a
+second time at 27 C and 1.8 V for the die that the trim uses, which takes
+the timing and comparator of the corner, because they move the offset by
+well under 0.2 LSB.
 
 The trim codes agree with those of the CI convert and trim benches on the
 transistors (12 and 13 at tt, 4 and 5 on the slow dies, 26 and 27 on the
@@ -174,17 +177,17 @@ and -4), because the model reads the CDAC from the same netlist.
 4 Monte Carlo
 -------------
 
-````make model-mc`` runs alctac/model_mc.py on the dies that the four model
+``make model-mc`` runs alctac/model_mc.py on the dies that the four model
 bench runs of section 3 fitted (build/model/CORNER links to
-build/runs/model3_CORNER, the folders that ``make model-corners`` writes).
-It was run once, in 88 s on four cores. Each die gets an offset, a CDAC draw
+build/runs/model4_CORNER, the folders that ``make model-corners`` writes).
+It was run once, in 105 s on four cores. Each die gets an offset, a CDAC draw
 and the noise of equation (5), and the same draw is used for its 27 C die,
 which the production trim trims, and for its corner die, which converts.
 
 The offset is drawn from the spread of the blocks that can be simulated
 cheaply with the kit's mismatch: benches/model_gm.sp and
 benches/model_comparator.sp at 27 C and 1.8 V on the tt process, seeds 1 to
-20 (308 CPU s). The Gm cell's static current over the window gave a mean of
+20 (369 CPU s). The Gm cell's static current over the window gave a mean of
 +0.79 LSB and a sigma of 2.90 LSB (-3.45 to +5.75 LSB), and the comparator
 threshold a sigma of 0.23 LSB. The OTA, CMFB, bias and level shifters are
 not drawn, and 0.5 LSB sigma from the budget of the architecture stands in
@@ -199,10 +202,10 @@ Corner     Offset before   Rejected  Clipped  Trimmed LSB      Precision at
            trim, sigma     by trim   at       error (%)        2 ns, worst
            (LSB)                     2.4 ns                    (LSB rms)
 =========  ==============  ========  =======  ===============  ============
-tt         2.81            0         0        -1.23 to +1.07   0.423
-slow_hot   2.26            0         0        +5.93 to +6.13   0.498
-slow_cold  2.26            0         0        -0.08 to +0.10   0.488
-fast_cold  3.57            0         0        -3.74 to -2.16   0.360
+tt         2.81            0         0        -1.21 to +1.09   0.423
+slow_hot   2.26            0         0        +5.94 to +6.14   0.498
+slow_cold  2.26            0         0        -0.08 to +0.11   0.488
+fast_cold  3.57            0         0        -3.75 to -2.17   0.360
 =========  ==============  ========  =======  ===============  ============
 
 The offset is given in codes at trim code 16 before the trim, so it scales
