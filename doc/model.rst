@@ -168,7 +168,7 @@ loop ``k_+`` is lower than ``k_-`` by about as much, so ``k_+ G_+`` and
 
 The planted fault cdac_bit_short (tests/cases/cdac_bit_short.patch, d5 one
 unit short on both sides) was applied to a copy of the project under
-build/runs/fault_copy, made from commit b7a0fe7, and run there with
+build/runs/fault_copy, made from commit db75cf5, and run there with
 ``signoff sim signoff/alctac.toml model --corner tt``. It read an INL of
 5.57 LSB and a DNL of 8.21 LSB (model), so the inl row failed. The agreement
 stayed at 0 LSB (model and transistors, codes 18 and 237 with trim codes 9
