@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/rtl/sar_ctrl.vvp
 
-.PHONY: run test setup rtl pytest signoff converge mismatch crossings clean
+.PHONY: run test setup rtl pytest signoff converge mismatch crossings model-corners model-mc clean
 
 # ------------------------------------------------------------------------------
 # Main job: trim the simulated die at 27 C, convert nine intervals at tt
@@ -51,6 +51,19 @@ crossings: setup rtl layout
 	    signoff sim sweeps/alctac.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp --out build/crossings/$$corner$$temp || exit 1; \
 	    signoff sim sweeps/alctac.toml frontend --schematic --corner $$corner --at temp=$$temp --out build/crossings/$$corner$${temp}_frontend || exit 1; \
 	done; done
+
+MODEL_CORNERS := tt slow_hot slow_cold fast_cold
+MODEL_OUT     ?= build/model
+
+# The model bench at every corner, then the Monte Carlo of the dies that
+# those runs fitted
+model-corners: setup rtl layout
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/alctac.toml model --corner $$corner --out $(MODEL_OUT)/$$corner || exit 1; \
+	done
+
+model-mc:
+	$(PYTHON) -m alctac.model_mc $(foreach corner,$(MODEL_CORNERS),$(MODEL_OUT)/$(corner)/spec/model/$(corner))
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn core, GDS in build/gds
