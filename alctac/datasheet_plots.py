@@ -10,10 +10,13 @@ RUN holds spec/values.csv and the command logs under spec/BENCH/CORNER/.
 
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
-from . import plots
+import numpy as np
+
+from . import model, plots
 from .figures import ReadingError
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
@@ -119,6 +122,83 @@ def draw_lsb(run, path, label):
     plt.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# Model: INL, DNL and precision
+# ------------------------------------------------------------------------------
+TRIM_LINE = re.compile(r"^model trim at .*: trim_cint (\d+), trim_offset (-?\d+),", re.MULTILINE)
+NOISE_SEED = 20261222
+NOISE_DRAWS = 400
+
+
+def model_die(run, corner):
+    """The model die that the model bench fitted at a corner, with its trim codes."""
+    log = command_log(run, "model", corner)
+    trims = TRIM_LINE.findall(log.read_text())
+    if len(trims) != 1:
+        raise ReadingError(f"{log}: expected one model trim line, found {len(trims)}")
+    try:
+        text = (log.parent / "die_corner.json").read_text()
+    except OSError as error:
+        raise ReadingError(f"cannot read the model die at {corner}: {error}") from None
+    return model.load_die(text), int(trims[0][0]), int(trims[0][1])
+
+
+def code_spread(die, trim_cint, trim_offset, intervals, draws=NOISE_DRAWS, seed=NOISE_SEED):
+    """(analog precision, standard deviation of the codes) in LSB at each interval, from draws of the noise of
+    equation (5) of the model."""
+    rng = np.random.default_rng(seed)
+    sigma = die.noise_volts(trim_cint)
+    analog = np.full(len(intervals), sigma / die.lsb_volts)
+    spread = []
+    for interval in intervals:
+        noise = rng.normal(0.0, sigma, draws)
+        codes = die.codes(np.full(draws, interval), trim_cint, trim_offset, noise)
+        spread.append(float(np.std(codes)))
+    return analog, np.array(spread)
+
+
+def draw_linearity(run, path, label):
+    plt = _pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
+    for corner in CORNERS:
+        die, trim_cint, trim_offset = model_die(run, corner)
+        inl, dnl, _, _ = model.linearity(*model.transfer(die, trim_cint, trim_offset))
+        upper.plot(list(inl), list(inl.values()), linewidth=0.8, label=corner)
+        lower.plot(list(dnl), list(dnl.values()), linewidth=0.8)
+    upper.axhspan(-2, 2, color="0.93")
+    upper.set_ylim(-2.5, 2.5)
+    upper.set_ylabel("INL (LSB)")
+    upper.legend(loc="upper left", fontsize=8, ncol=2)
+    upper.set_title(label, fontsize=9)
+    lower.axhspan(-0.5, 0.5, color="0.93")
+    lower.set_ylim(-0.6, 0.6)
+    lower.set_ylabel("DNL (LSB)")
+    lower.set_xlabel("code")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def draw_precision(run, path, label):
+    plt = _pyplot()
+    intervals = np.linspace(-2.4, 2.4, 97)
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for corner in CORNERS:
+        die, trim_cint, trim_offset = model_die(run, corner)
+        analog, spread = code_spread(die, trim_cint, trim_offset, intervals)
+        line, = axes.plot(intervals, analog, linewidth=1.2, label=f"{corner}, analog")
+        axes.plot(intervals, spread, ".", markersize=3, color=line.get_color())
+    axes.axhline(0.6, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_ylim(0, 0.8)
+    axes.set_xlabel("t_ls - t_hs (ns)")
+    axes.set_ylabel("standard deviation (LSB)")
+    axes.set_title(label, fontsize=9)
+    axes.legend(loc="lower right", fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 4:
         print("usage: python3 -m alctac.datasheet_plots RUN OUTDIR LABEL", file=sys.stderr)
@@ -127,6 +207,8 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     draw_transfer(run, out / "transfer_corners.png", f"Transfer after the trim at 27 C, {label}")
     draw_lsb(run, out / "lsb_temperature.png", f"Trimmed LSB at each corner, {label}")
+    draw_linearity(run, out / "model_linearity.png", f"INL and DNL of the model at each corner, {label}")
+    draw_precision(run, out / "model_precision.png", f"Model precision, lines analog, dots of the codes, {label}")
     return 0
 
 

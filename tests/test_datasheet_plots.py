@@ -62,8 +62,57 @@ def test_missing_log_fails(tmp_path):
         datasheet_plots.draw_transfer(run, tmp_path / "transfer.png", "test")
 
 
+
+
+# ------------------------------------------------------------------------------
+# Model plots
+# ------------------------------------------------------------------------------
+from test_model import LSB_V, ideal_die  # noqa: E402
+
+
+def add_model(run, corner, die, trim_line="model trim at 27 C and 1.8 V: trim_cint 13, trim_offset -2, offset word 0"):
+    folder = run / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"model parameters at {corner}:\n{trim_line}\ninl_lsb = 0.3\n")
+    if die is not None:
+        (folder / "die_corner.json").write_text(die.to_json())
+    return folder
+
+
+def test_model_die_and_its_trim(tmp_path):
+    add_model(tmp_path, "tt", ideal_die())
+    die, trim_cint, trim_offset = datasheet_plots.model_die(tmp_path, "tt")
+    assert (trim_cint, trim_offset) == (13, -2)
+    assert die.lsb_volts == pytest.approx(LSB_V)
+
+
+def test_model_die_without_trim_or_parameters_fails(tmp_path):
+    add_model(tmp_path / "a", "tt", ideal_die(), trim_line="model trim failed")
+    with pytest.raises(ReadingError):
+        datasheet_plots.model_die(tmp_path / "a", "tt")
+    add_model(tmp_path / "b", "tt", None)
+    with pytest.raises(ReadingError):
+        datasheet_plots.model_die(tmp_path / "b", "tt")
+
+
+def test_code_spread_without_noise_is_zero():
+    analog, spread = datasheet_plots.code_spread(ideal_die(), 16, 0, [-1.0, 0.013, 2.0])
+    assert list(analog) == [0, 0, 0] and list(spread) == [0, 0, 0]
+
+
+def test_code_spread_of_half_an_lsb():
+    die = ideal_die(sigma_comparator=0.5 * LSB_V)
+    intervals = [-2.0, -0.51, 0.0, 0.37, 1.99]
+    analog, spread = datasheet_plots.code_spread(die, 16, 0, intervals)
+    assert analog == pytest.approx([0.5] * 5)
+    # noise of 0.5 LSB and the quantization's 0.29 LSB add in power, 0.58 LSB
+    assert 0.5 < spread.mean() < 0.66
+
+
 def test_plots_written(tmp_path):
     run = make_run(tmp_path / "run")
+    for corner in datasheet_plots.CORNERS:
+        add_model(run, corner, ideal_die(sigma_comparator=0.3 * LSB_V))
     assert datasheet_plots.main(["x", str(run), str(tmp_path / "out"), "test"]) == 0
-    assert (tmp_path / "out" / "transfer_corners.png").stat().st_size > 1000
-    assert (tmp_path / "out" / "lsb_temperature.png").stat().st_size > 1000
+    for name in ("transfer_corners", "lsb_temperature", "model_linearity", "model_precision"):
+        assert (tmp_path / "out" / f"{name}.png").stat().st_size > 1000
