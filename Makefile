@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/rtl/sar_ctrl.vvp
 
-.PHONY: run test setup rtl pytest signoff converge mismatch crossings model-corners model-mc clean
+.PHONY: run test setup rtl pytest signoff converge mismatch crossings model-corners model-mc plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: trim the simulated die at 27 C, convert nine intervals at tt
@@ -64,6 +64,15 @@ model-corners: setup rtl layout
 
 model-mc:
 	$(PYTHON) -m alctac.model_mc $(foreach corner,$(MODEL_CORNERS),$(MODEL_OUT)/$(corner)/spec/model/$(corner))
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from the folder of a signoff run
+# ------------------------------------------------------------------------------
+PLOTS_RUN   ?= build/signoff/alctac
+PLOTS_LABEL ?= signoff run
+
+plots:
+	$(PYTHON) -m alctac.datasheet_plots $(PLOTS_RUN) doc "$(PLOTS_LABEL)"
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn core, GDS in build/gds
