@@ -569,3 +569,40 @@ abnormal and power benches at tt with sar_ctrl in d_cosim.
     armed again from 148 ns, so pairs at 4 MS/s still each give valid (the
     burst cases of the logic bench and the power bench). Not changed. The
     datasheet gives the measured sequence.
+
+9 Error model
+-------------
+
+The runs below are the model bench (alctac/model_bench.py) at each corner
+with `signoff sim`, with the drawn blocks extracted.
+
+9.1 Agreement of 4 LSB at fast_cold
+    The first model took the effective Cint in proportion to the nominal
+    trim table. At fast_cold it is 1.8 % above proportion at code 4 and
+    1.9 % below at code 28, which moved the model's codes at ±2 ns by 4 LSB
+    from the transistors'. Cint is now simulated at codes 4, 16 and 28 and
+    taken piecewise linear between them. The same table in the production
+    trim only sets its first guess, because the trim then measures.
+
+9.2 Charge into the integrator 1 % low
+    With the CDAC connected through the whole integration, about 1 % less of
+    the Gm charge reached Cint than in a conversion, where the CDAC connects
+    only after the window. The integrator deck now connects it 5 ns after
+    the window.
+
+9.3 Memory between conversions of one deck
+    A 14 ns reset between two intervals in one transient left part of the
+    previous output (the effective Cint read 678 fF instead of 657 fF). Each
+    interval of the integrator deck now starts from its own operating point.
+    The reset of about 180 ns in the macro is not affected.
+
+9.4 Timing deck too short at slow_hot
+    The window at trim code 28 ran past the 14 ns transient, its measure
+    failed and the bench stopped. The transient is now 20 ns.
+
+9.5 Gm asymmetry into held outputs over budget at ss and ff
+    Into outputs held at v_vg the Gm cell gives 0.8 % more current for +Va
+    than for -Va at tt and 1.35 to 1.57 % at the other corners, against the
+    0.5 % of the plan. In the loop the share that reaches the virtual ground
+    is lower for +Va by about as much, and the two slopes agree within
+    0.02 % (model bench at every corner). Not changed.

@@ -218,4 +218,3 @@ presets and of the CDAC computed from the netlist's capacitors, and it
 meets the 0.6 LSB of the specification at every corner. The trimmed LSB
 error at slow_hot misses the 4 % of the stretch row on every die, as the
 transistor runs of doc/mismatch.rst do.
-``
