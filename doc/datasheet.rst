@@ -434,7 +434,99 @@ own configuration. The sizes below are from those runs.
 
 .. image:: layout_gm_cell.png
 
-8 Logic
+8 Error model
+-------------
+
+The error model (alctac/model.py, doc/model.rst) turns an interval into a
+code through the charge of the Gm cell in each state of the two gates, the
+window, the effective Cint with the OTA's finite gain and the hold leakage,
+each CDAC capacitor's own value, the comparator's threshold and the noise of
+every source. The model bench takes every parameter from short block
+simulations at the corner, with the drawn blocks extracted, trims the model
+die with the production procedure at 27 C and 1.8 V, and converts -2 and
++2 ns with that trim on the whole circuit at the same corner. INL and DNL
+come from the code transition levels over -2.4 to +2.4 ns against their
+least-squares line, worst over the nominal CDAC and five drawn with the
+kit's mismatch.
+
+The table below gives the model bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 14 12 12 12 10
+
+   * - Corner
+     - Trim
+     - Model codes at -2, +2 ns
+     - Transistor codes
+     - Agreement (LSB)
+     - INL (LSB)
+     - DNL (LSB)
+     - LSB error (%)
+   * - tt
+     - 13
+     - 28, 226
+     - 29, 226
+     - 1
+     - 0.28
+     - 0.12
+     - +0.96
+   * - slow_hot
+     - 4
+     - 33, 222
+     - 33, 222
+     - 0
+     - 0.32
+     - 0.10
+     - +5.95
+   * - slow_cold
+     - 4
+     - 27, 227
+     - 26, 228
+     - 1
+     - 0.51
+     - 0.11
+     - -0.13
+   * - fast_cold
+     - 26
+     - 25, 230
+     - 25, 230
+     - 0
+     - 0.29
+     - 0.13
+     - -2.32
+
+The limits are 2 LSB for the agreement and the INL, and 0.5 LSB for the DNL
+(a stretch row). The figures are from `signoff sim` of the model bench on
+commit 3aacc82. The agreement compares model and transistors, and the other
+figures come from the model. Most of the INL is a step at zero from a charge
+lost at the edges of an interval (1.1 to 2.2 fC).
+
+.. image:: model_linearity.png
+
+The plot above gives the INL and DNL of the model at each corner, nominal
+CDAC, with the trim that the model chose.
+
+.. image:: model_precision.png
+
+The plot above gives the model's precision against the interval. The noise
+of the Gm cell and OTA integrates over the whole window whatever the
+interval, so the analog precision (lines, quantization excluded) does not
+depend on it. The dots give the standard deviation of 400 noisy conversions
+at each interval, quantization included. The noise of the Gm cell, OTA and
+comparator in the model is the budget of the plan, and the kT/C terms are
+computed from the netlist. The precision row itself comes from .noise of the
+transistors (section 5).
+
+A Monte Carlo of the model over 1000 dies at each corner (`make model-mc`,
+doc/model.rst section 4) trimmed every die within the offset range and
+clipped none at ±2.4 ns. Its offset spread (2.3 to 3.6 LSB sigma before the
+trim) rests on mismatch runs of the Gm cell and comparator and on budget
+figures for the other blocks. It understates the spread of the whole circuit,
+whose trim offsets span -12 to +10 over ten samples at the slow corners
+(doc/mismatch.rst).
+
+9 Logic
 -------
 
 sar_ctrl is synthesisable SystemVerilog (rtl/sar_ctrl.sv) with 43
@@ -477,8 +569,8 @@ benches on commit 7dab2e8.
      - 0
      - 0
 
-9 Open items
-------------
+10 Open items
+-------------
 
 The items below are not met, and stand in signoff/pending with their best
 figures.
