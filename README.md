@@ -193,6 +193,9 @@ the held integrator output by up to 0.95 LSB against a 20 ps step
 | power    | ten back-to-back conversions at 4 MS/s; the logic is added as an estimate from its 43 flip-flops | power_mw, valid_count, lost_count |
 | abnormal | simultaneous edges, a lone hs edge, a lone ls edge and a normal pair | valid_count, lost_count, order_errors, simultaneous_offset_lsb |
 | idle     | the front end held in reset for 10 us, over mismatch | out_cm_error_mv |
+| model    | block decks at the corner (Gm cell, timing, integrator, CDAC, comparator, MIM values with and without mismatch), the error model of alctac/model.py, its production trim at 27 C, and one whole-circuit transient at -2 and +2 ns with that trim | inl_lsb, dnl_lsb, agreement_lsb |
+| logic    | the self-checking testbench of sar_ctrl against a cycle model, and the reset test, in Icarus | failures, reset_unknowns |
+| flow     | the stock OpenROAD flow on sar_ctrl for sky130hd, then OpenSTA at the slow and fast Liberty corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 The drawn blocks gm_cell, ota, cmfb and trim_bank are simulated in every
 bench from their extracted layout (capacitance only). Magic writes one device
@@ -208,10 +211,13 @@ configuration of its own, with DRC, LVS and one row on the block alone.
 | signoff/cmfb.toml      | share of each output in the sensed common mode | 0.49 to 0.51 |
 | signoff/trim_bank.toml | largest step between adjacent codes against the mean step | 0.5 to 1.5 |
 
-Two faults are planted by patches in tests/cases/: a start-up detector
+Four faults are planted by patches in tests/cases/: a start-up detector
 wired to the wrong node of the bias core (startup_detector_slip, which the
-start-up rows must catch) and a trim unit mapped to the wrong bit
-(trim_map_slip, which LVS of the trim bank must catch).
+start-up rows must catch), a CDAC bit one unit short (cdac_bit_short, which
+the model's INL row must catch), a trim unit mapped to the wrong bit
+(trim_map_slip, which LVS of the trim bank must catch) and an OR in place of
+the AND of both captures in sar_ctrl (sar_ctrl_valid_slip, which the logic
+bench must catch).
 
 Block benches that signoff does not hold to a limit are kept in benches/ as
 well: timing.sp, integrator.sp, sar.sp, frontend.sp (held output, Gm current
@@ -252,8 +258,12 @@ co-simulated sar_ctrl with Icarus and draw the core with `make layout`. The
 sweeps too long for CI are make targets whose results are recorded in doc/:
 `make converge` (held output against the time step, doc/failures.rst 5.7),
 `make mismatch` (convert over ten samples at slow_hot and slow_cold,
-doc/mismatch.rst) and `make crossings` (short benches at the crossings,
-doc/crossings.rst). They need on the machine:
+doc/mismatch.rst), `make crossings` (short benches at the crossings,
+doc/crossings.rst), and `make model-corners` followed by `make model-mc`
+(the model bench at every corner, then a Monte Carlo of 1000 model dies at
+each, doc/model.rst). `make plots` draws the datasheet's plots from the
+folder of a signoff run (PLOTS_RUN, build/signoff/alctac by default). They
+need on the machine:
 
 | Tool           | Use |
 |----------------|-----|
@@ -262,7 +272,8 @@ doc/crossings.rst). They need on the machine:
 | sky130A PDK    | under $PDK_ROOT: device models and sky130_fd_sc_hd transistor netlists |
 | signoff        | the project's sign-off, run by `make test` and `make run` |
 | Magic, Netgen, KLayout | extraction, LVS and DRC of the drawn core, run by signoff; klayout.db in Python draws the core |
-| Yosys          | counts the flip-flops of sar_ctrl for the power estimate |
+| Yosys          | counts the flip-flops of sar_ctrl for the power estimate, and synthesises it in the flow |
+| OpenROAD, OpenSTA | the stock OpenROAD flow ($FLOW_HOME) on sar_ctrl, and its timing at two corners |
 | Python 3.11    | numpy, scipy, matplotlib, pytest and klayout |
 
 ## 8 Files
@@ -272,9 +283,11 @@ doc/crossings.rst). They need on the machine:
 | circuits/    | one subcircuit per block, and the compositions integrator.sp and alctac.sp |
 | layout/      | core.py draws gm_cell, ota, cmfb and trim_bank with klayout.db; png.py makes the pictures |
 | rtl/         | sar_ctrl.sv and its d_cosim wrapper |
+| tb/          | self-checking testbench of sar_ctrl, its cycle model and the reset test |
+| flow/        | OpenROAD flow settings, SDC and OpenSTA script of sar_ctrl |
 | benches/     | ngspice decks |
-| alctac/      | production trim, figures, ngspice tester, command benches, noise post step, logic power estimate, finger merge, plot |
+| alctac/      | production trim, figures, ngspice tester, command benches, error model and its bench and Monte Carlo, logic bench and flow runners, noise post step, logic power estimate, finger merge, plots |
 | tests/       | pytest tests of the Python code; tests/cases/ holds their inputs and the planted faults |
 | signoff/     | the locked limits, the configurations and the open items |
 | sweeps/      | benches and crossing corners run outside CI |
-| doc/         | design review, design failures, crossings, mismatch, plots |
+| doc/         | datasheet, error model, logic, design review, design failures, crossings, mismatch, plots |
