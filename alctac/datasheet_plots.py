@@ -70,6 +70,12 @@ def _pyplot():
     return plt
 
 
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 # ------------------------------------------------------------------------------
 # Transfer at every corner
 # ------------------------------------------------------------------------------
@@ -89,9 +95,7 @@ def draw_transfer(run, path, label):
     lower.set_ylim(-4, 4)
     lower.set_ylabel("from trimmed line (LSB)")
     lower.set_xlabel("t_ls - t_hs (ns)")
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 # ------------------------------------------------------------------------------
@@ -117,9 +121,7 @@ def draw_lsb(run, path, label):
     axes.set_ylabel("trimmed LSB error (%)")
     axes.set_title(label, fontsize=9)
     axes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 # ------------------------------------------------------------------------------
@@ -174,9 +176,7 @@ def draw_linearity(run, path, label):
     lower.set_ylim(-0.6, 0.6)
     lower.set_ylabel("DNL (LSB)")
     lower.set_xlabel("code")
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 def draw_precision(run, path, label):
@@ -194,9 +194,7 @@ def draw_precision(run, path, label):
     axes.set_ylabel("standard deviation (LSB)")
     axes.set_title(label, fontsize=9)
     axes.legend(loc="lower right", fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 def main(argv):
