@@ -5,7 +5,8 @@
 
     python3 -m alctac.datasheet_plots RUN OUTDIR LABEL
 
-RUN holds spec/values.csv and the command logs under spec/BENCH/CORNER/.
+RUN holds spec/values.csv and the command logs under spec/BENCH/CORNER/. The
+copies that planted faults leave deeper in RUN are not read.
 """
 
 import csv
@@ -34,24 +35,24 @@ def corner_temperatures(path=LIMITS):
 
 def command_log(run, bench, corner):
     """The one command log of a bench at a corner, under RUN/spec."""
-    logs = sorted(pathlib.Path(run).glob(f"**/spec/{bench}/{corner}/command.log"))
-    if len(logs) != 1:
-        raise ReadingError(f"expected one {bench} log at {corner} under {run}, found {len(logs)}")
-    return logs[0]
+    log = pathlib.Path(run) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        raise ReadingError(f"no {bench} log at {corner}: {log}")
+    return log
 
 
 def read_values(run):
     """Rows of spec/values.csv as (row, where, value)."""
-    paths = sorted(pathlib.Path(run).glob("**/spec/values.csv"))
-    if len(paths) != 1:
-        raise ReadingError(f"expected one spec/values.csv under {run}, found {len(paths)}")
+    path = pathlib.Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ReadingError(f"no values table: {path}")
     rows = []
-    with open(paths[0], newline="") as table:
+    with open(path, newline="") as table:
         for record in csv.DictReader(table):
             try:
                 rows.append((record["row"], record["where"], float(record["value"])))
             except (KeyError, TypeError, ValueError):
-                raise ReadingError(f"{paths[0]}: unreadable line {record}") from None
+                raise ReadingError(f"{path}: unreadable line {record}") from None
     return rows
 
 
@@ -83,7 +84,7 @@ def draw_transfer(run, path, label):
     plt = _pyplot()
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     upper.plot([-2.4, 2.4], [8, 248], color="0.6", label="ideal, 20 ps per LSB")
-    lower.axhspan(-3, 3, color="0.9")
+    lower.axhspan(-2, 2, color="0.9")
     for corner in CORNERS:
         points = [point for point in plots.read_log(command_log(run, "convert", corner).read_text()) if point[2] is not None]
         intervals = [interval for interval, _, _ in points]
@@ -92,8 +93,8 @@ def draw_transfer(run, path, label):
     upper.set_ylabel("code")
     upper.legend(loc="upper left", fontsize=8)
     upper.set_title(label, fontsize=9)
-    lower.set_ylim(-4, 4)
-    lower.set_ylabel("from trimmed line (LSB)")
+    lower.set_ylim(-9, 9)
+    lower.set_ylabel("from the 27 C line (LSB)")
     lower.set_xlabel("t_ls - t_hs (ns)")
     save(plt, figure, path)
 

@@ -55,6 +55,15 @@ def test_garbled_value_fails(tmp_path):
         datasheet_plots.read_values(make_run(tmp_path, extra="lsb_drift,tt,six,%,extracted\n"))
 
 
+def test_fault_copies_are_not_read(tmp_path):
+    run = make_run(tmp_path)
+    copy = make_run(run / "faults" / "slip" / "run", drift={"tt": 99.0})
+    rows = datasheet_plots.read_values(run)
+    assert datasheet_plots.value_at(rows, "lsb_drift", "tt") == -0.77
+    assert datasheet_plots.command_log(run, "convert", "tt") == run / "spec" / "convert" / "tt" / "command.log"
+    assert copy != run
+
+
 def test_missing_log_fails(tmp_path):
     run = make_run(tmp_path)
     (run / "spec" / "convert" / "slow_cold" / "command.log").unlink()
