@@ -224,7 +224,8 @@ keeps its value.
 
 The table below gives the specification's rows from `signoff run
 signoff/alctac.toml`, run by `.ci/run` in a fresh clone with an empty HOME on
-commit ad43de4. The drawn blocks (gm_cell, ota, cmfb and trim_bank) are
+commit 1511f6f (later commits change only documentation, plots and the
+plotting script). The drawn blocks (gm_cell, ota, cmfb and trim_bank) are
 simulated from their extracted layout, capacitance only, and the other blocks
 from their schematics. The error model rows come from the model. A range
 gives the least and greatest of the mismatch samples at that corner.
@@ -332,18 +333,26 @@ gives the least and greatest of the mismatch samples at that corner.
    * - INL over ±2.4 ns
      - ±2
      - LSB
-     - (model)
-     -
-     -
-     -
+     - 0.28
+     - 0.32
+     - 0.51
+     - 0.29
+     - M
+   * - DNL over ±2.4 ns (stretch)
+     - ±0.5
+     - LSB
+     - 0.12
+     - 0.10
+     - 0.11
+     - 0.13
      - M
    * - Model against transistors at ±2 ns
      - 2
      - LSB
-     - (model)
-     -
-     -
-     -
+     - 1
+     - 0
+     - 1
+     - 0
      - M, E
 
 In the last column, E marks the whole circuit with the drawn blocks
@@ -497,8 +506,8 @@ The table below gives the model bench at each corner.
      - -2.32
 
 The limits are 2 LSB for the agreement and the INL, and 0.5 LSB for the DNL
-(a stretch row). The figures are from `signoff sim` of the model bench on
-commit 3aacc82. The agreement compares model and transistors, and the other
+(a stretch row). The figures are from the model bench in the CI run of
+section 5 (commit 1511f6f). The agreement compares model and transistors, and the other
 figures come from the model. Most of the INL is a step at zero from a charge
 lost at the edges of an interval (1.1 to 2.2 fC).
 
@@ -543,8 +552,7 @@ has no slow Liberty at 125 C, so the slow corner runs 0.1 V below the lowest
 supply instead. The flow's own LVS target fails as installed and is not run,
 so the routed block has no LVS or DRC of its own.
 
-The logic figures are listed below, from `signoff sim` of the logic and flow
-benches on commit 7dab2e8.
+The logic figures are listed below, from the CI run of section 5.
 
 .. list-table::
    :header-rows: 1
