@@ -36,13 +36,15 @@ ls_edge --+    RC window)            +-- level_shifter --+       ^        trim_b
 ## 2 Results
 
 The figures below were produced by `signoff run signoff/alctac.toml`, run by
-`.ci/run` in a fresh clone with an empty HOME on 2026-12-22 (commit ad43de4;
-later commits change only documentation). The drawn blocks gm_cell, ota,
-cmfb and trim_bank are simulated from their extracted layout (capacitance
-only) in every row, and the other blocks from their schematics. A range gives
-the least and greatest of the mismatch samples at that corner. Rows not yet
-built (error model, logic bench, OpenROAD flow) and items not met are listed
-in signoff/pending.
+`.ci/run` in a fresh clone with an empty HOME on 2026-12-22 (commit 1511f6f;
+later commits change only documentation, plots and the plotting script). The
+drawn blocks gm_cell, ota, cmfb and trim_bank are simulated from their
+extracted layout (capacitance only) in every row, and the other blocks from
+their schematics. The inl and dnl rows come from the error model, and
+model_agreement compares it with the transistors. A range gives the least and
+greatest of the mismatch samples at that corner. The run ended SIGNOFF PASS
+for every configuration. Items that no row of signoff holds and that are not
+met are listed in signoff/pending.
 
 | Row               | Limit          | Unit    | tt              | slow_hot        | slow_cold       | fast_cold       |
 |-------------------|----------------|---------|-----------------|-----------------|-----------------|-----------------|
@@ -64,6 +66,14 @@ in signoff/pending.
 | startup_operating_point | 0.99 to 1.01 | ratio | 1.000         | 1.000           | 1.000           | 1.000           |
 | power             | at most 5      | mW      | 4.05            |                 |                 |                 |
 | idle_common_mode  | -25 to 25      | mV      | -3.9 to 3.6     | -8.3 to 0.2     | -6.2 to 1.4     | -2.3 to 5.0     |
+| inl               | -2 to 2        | LSB     | 0.28            | 0.32            | 0.51            | 0.29            |
+| dnl (stretch)     | -0.5 to 0.5    | LSB     | 0.12            | 0.10            | 0.11            | 0.13            |
+| model_agreement   | at most 2      | LSB     | 1               | 0               | 1               | 0               |
+| logic_bench       | at most 0      | count   | 0               |                 |                 |                 |
+| logic_reset       | at most 0      | count   | 0               |                 |                 |                 |
+| flow_setup        | at least 0     | ns      | 2.258           |                 |                 |                 |
+| flow_hold         | at least 0     | ns      | 0.082           |                 |                 |                 |
+| flow_route        | at most 0      | count   | 0               |                 |                 |                 |
 
 Bold figures miss their limit. lsb_drift_stretch is a stretch row and gates
 nothing. zero_code_corners is a row of the project's own: signoff judges a
@@ -76,8 +86,9 @@ tt, 4 and 5 on the slow dies and 26 and 27 on the fast dies. The project's
 rows for abnormal inputs (two valid, two lost, in order, zero code for
 simultaneous edges) and for ten back-to-back conversions at 4 MS/s (ten
 valid, no lost) are met at tt. The power includes 0.20 mW estimated for the
-logic. The configurations of the drawn blocks end SIGNOFF PASS, and both
-planted faults are caught.
+logic. The flow rows are the worst of the slow and fast Liberty corners with
+5 % derate, as doc/logic.rst describes. The configurations of the drawn
+blocks end SIGNOFF PASS, and all four planted faults are caught.
 
 Outside CI, `make mismatch` (ten samples at slow_hot and slow_cold,
 doc/mismatch.rst) meets every convert row on every sample, and `make
@@ -228,15 +239,20 @@ the crossing corners.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so precision_lsb is an estimate from .noise in each switch state.
-One whole-circuit conversion costs 34 to 41 CPU s in the convert bench of the
-CI run above (37.7 CPU s per conversion at tt), with eight simulations sharing
-the cores, against the 15 CPU s aimed for. The Gm cell's 144 unit instances
+One whole-circuit conversion cost 105 to 109 CPU s in the convert bench of
+the CI run above (106.0 CPU s per conversion at tt), with eight simulations
+sharing the cores of a host at 2.0 GHz, against the 15 CPU s aimed for. The
+same benches on the same design took 34 to 41 CPU s per conversion in the CI
+run of commit ad43de4 on an earlier day, so the host itself was about 2.8
+times slower for this run. The Gm cell's 144 unit instances
 were merged into 31 devices, the tester uses the KLU solver (12 % faster),
 and the extracted blocks are simulated with their fingers merged. What is
 left is the expansion of about 850 kit transistors and 200 capacitors, some
 10 s for every ngspice run (a trim makes five), and their evaluation at some
 2,500 time points a conversion, to which the extracted wiring adds. The whole
-of `.ci/run` took 28 minutes (1,676 s) on 8 cores in that fresh clone.
+of `.ci/run` took 82 minutes (4,927 s) on 8 cores in that fresh clone,
+against the 30 minutes aimed for. The run of ad43de4, without the model, logic
+and flow benches and their two faults, took 28 minutes (1,676 s).
 
 ## 7 Use
 
