@@ -586,5 +586,10 @@ figures.
 - The trimmed LSB reads +8.30 % at the crossing of the ss process with low R
   and C at 125 C and 1.7 V (`make crossings`, doc/crossings.rst), against
   8 %.
-- One whole-circuit conversion costs about 37 CPU s at tt, against the 15 CPU
-  s aimed for.
+- One whole-circuit conversion costs 37.7 CPU s at tt in the CI run of commit
+  ad43de4 and 106.0 CPU s on the slower host of the run of section 5, against
+  the 15 CPU s aimed for. `.ci/run` took 82 minutes in that run, against 30.
+
+The following were not run for this datasheet: LVS and DRC of the routed
+sar_ctrl (the flow's own LVS target fails as installed), the convert bench at
+the crossings after the changes of the logic, and any measurement of silicon.

@@ -242,9 +242,9 @@ transient, so precision_lsb is an estimate from .noise in each switch state.
 One whole-circuit conversion cost 105 to 109 CPU s in the convert bench of
 the CI run above (106.0 CPU s per conversion at tt), with eight simulations
 sharing the cores of a host at 2.0 GHz, against the 15 CPU s aimed for. The
-same benches on the same design took 34 to 41 CPU s per conversion in the CI
-run of commit ad43de4 on an earlier day, so the host itself was about 2.8
-times slower for this run. The Gm cell's 144 unit instances
+same benches took 34 to 41 CPU s per conversion in the CI run of commit
+ad43de4 on an earlier day, and the circuits that they simulate are unchanged
+since, so the host ran about 2.8 times slower for this run. The Gm cell's 144 unit instances
 were merged into 31 devices, the tester uses the KLU solver (12 % faster),
 and the extracted blocks are simulated with their fingers merged. What is
 left is the expansion of about 850 kit transistors and 200 capacitors, some
