@@ -364,8 +364,10 @@ is estimated for the logic from its flip-flop count.
 .. image:: transfer_corners.png
 
 The plot above shows the nine conversions at each corner after the trim at
-27 C, and their error from the trimmed line (`python3 -m
-alctac.datasheet_plots` on the folder of the same run, extracted core).
+27 C, and their error from the line that the trim at 27 C sets (`make
+plots` on the folder of the same run, extracted core). The ±2 LSB band is the
+acceptance at tt. At the other corners the error grows with the drift of the
+LSB, and the transfer against its own best-fit line stays within 0.78 LSB.
 
 .. image:: lsb_temperature.png
 
@@ -442,6 +444,15 @@ own configuration. The sizes below are from those runs.
      - 4,738, two in the macro
 
 .. image:: layout_gm_cell.png
+
+.. image:: layout_ota.png
+
+.. image:: layout_cmfb.png
+
+.. image:: layout_trim_bank.png
+
+The pictures above show the drawn gm_cell, ota, cmfb and trim_bank, made by
+layout/png.py from the GDS that layout/core.py writes.
 
 8 Error model
 -------------
