@@ -10,8 +10,7 @@ and read only the specification and the plan. They worked concrete cases by
 hand and reported each fault with its failing case. A second reading of the
 plan and the specification later added the cases of section 2. Severity is
 high where a binding row fails and medium where a budget loses its margin.
-The last column names the bench or run that covers the case now, or the part
-that will cover it once built (those parts are listed in signoff/pending).
+The last column names the bench or run that covers the case.
 
 1 First review
 --------------
@@ -34,7 +33,7 @@ The table below keeps the fifteen faults of the first review.
      - A 5-bit offset section in the CDAC removes the offset at 27 C before
        quantization.
      - convert (offset trim applied at every corner); the model's clipping
-       Monte Carlo is not built yet
+       Monte Carlo (`make model-mc`, doc/model.rst section 4)
    * - 2
      - A trim step of 2.7 % and estimation from codes 160 apart leave +2.0 %
        at 27 C, and +8.3 % once the resistor drifts to 125 C.
@@ -60,7 +59,8 @@ The table below keeps the fifteen faults of the first review.
      - medium
      - Input pair and preset kT/C put in the budget. The offset trim takes
        the remainder.
-     - the model's offset Monte Carlo (not built yet)
+     - the model's offset Monte Carlo (`make model-mc`, doc/model.rst
+       section 4), which understates the spread of the whole circuit
    * - 6
      - A folded cascode on 0.5 mA gives 0.125 mA per side and slews through
        a 2.4 ns interval.
@@ -101,7 +101,7 @@ The table below keeps the fifteen faults of the first review.
      - sar_ctrl acts only on a rising edge of the synchronised win_done and
        re-arms once it reads low.
      - power (ten back-to-back conversions at 4 MS/s, each must give valid);
-       the logic bench is not built yet
+       logic (window_phase and burst cases)
    * - 12
      - A lone edge or a pair that straddles the re-arm gives code 0 or 255
        with valid.
@@ -167,14 +167,15 @@ was reported.
      - high
      - Measure zero_error_lsb on fixed-seed mismatch samples at every corner,
        each keeping its trim from 27 C.
-     - not built yet
+     - trim (zero_code_mismatch and zero_code_corners)
    * - 4
      - No run uses an extracted layout, so the rows marked extracted are
        judged on the schematic.
      - high
      - A configuration of kind analog for the drawn core, with DRC and LVS,
        whose extracted netlist the loop and convert benches load.
-     - not built yet (the core is drawn in a later step)
+     - every bench simulates the extracted gm_cell, ota, cmfb and trim_bank,
+       each with a configuration of kind analog
 
 3 Review of the first circuit
 -----------------------------
