@@ -123,19 +123,10 @@ def power():
 def read_named(path, name):
     """The number after name on a line of its own in a file that a deck wrote."""
     try:
-        lines = pathlib.Path(path).read_text().split("\n")
+        text = pathlib.Path(path).read_text()
     except OSError as error:
         raise ReadingError(f"cannot read {path}: {error}") from None
-    values = [line.split()[1:] for line in lines if line.split()[:1] == [name]]
-    if len(values) != 1 or len(values[0]) != 1:
-        raise ReadingError(f"{path} must hold one line '{name} NUMBER'")
-    try:
-        value = float(values[0][0])
-    except ValueError:
-        raise ReadingError(f"{path}: {name} is not a number: {values[0][0]}") from None
-    if not np.isfinite(value):
-        raise ReadingError(f"{path}: {name} is not finite")
-    return value
+    return figures.named_number(text, name, path)
 
 
 SMALL_NS = [-0.2, -0.1, -0.04, -0.02, 0.0, 0.02, 0.04, 0.1, 0.2]

@@ -17,6 +17,20 @@ class ReadingError(ValueError):
     """A reading is missing, garbled or out of the code range."""
 
 
+def named_number(text, name, source):
+    """The finite number after name on the one line 'NAME NUMBER' of text; source names the text in errors."""
+    values = [line.split()[1:] for line in text.split("\n") if line.split()[:1] == [name]]
+    if len(values) != 1 or len(values[0]) != 1:
+        raise ReadingError(f"{source} must hold one line '{name} NUMBER'")
+    try:
+        value = float(values[0][0])
+    except ValueError:
+        raise ReadingError(f"{source}: {name} is not a number: {values[0][0]}") from None
+    if not math.isfinite(value):
+        raise ReadingError(f"{source}: {name} is not finite")
+    return value
+
+
 def check_codes(intervals_ns, codes):
     intervals = np.asarray(intervals_ns, dtype=float)
     values = np.asarray(codes, dtype=float)

@@ -9,7 +9,6 @@ The flow's own lvs target is never run, because it fails as installed.
 """
 
 import json
-import math
 import os
 import pathlib
 import shutil
@@ -17,7 +16,7 @@ import subprocess
 import sys
 import time
 
-from .figures import ReadingError
+from .figures import ReadingError, named_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
@@ -37,15 +36,9 @@ def read_slacks(text):
     """Setup and hold slack in ns from the lines that sta.tcl prints."""
     slacks = {}
     for name in ("setup_slack_ns", "hold_slack_ns"):
-        values = [line.split()[1:] for line in text.split("\n") if line.split()[:1] == [name]]
-        if len(values) != 1 or len(values[0]) != 1:
-            raise ReadingError(f"the STA log must hold one line '{name} NUMBER'")
-        try:
-            value = float(values[0][0])
-        except ValueError:
-            raise ReadingError(f"{name} is not a number: {values[0][0]}") from None
-        if not math.isfinite(value) or abs(value) > 1e6:
-            raise ReadingError(f"{name} is not a finite slack: {values[0][0]}")
+        value = named_number(text, name, "the STA log")
+        if abs(value) > 1e6:
+            raise ReadingError(f"{name} is not a finite slack: {value}")
         slacks[name] = value
     return slacks
 
