@@ -525,11 +525,13 @@ lost at the edges of an interval (1.1 to 2.2 fC).
 .. image:: model_linearity.png
 
 The plot above gives the INL and DNL of the model at each corner, nominal
-CDAC, with the trim that the model chose.
+CDAC, with the trim that the model chose (`make plots` on the model dies of
+the CI run of section 5, model).
 
 .. image:: model_precision.png
 
-The plot above gives the model's precision against the interval. The noise
+The plot above gives the model's precision against the interval (`make
+plots` on the same run, model, noise draws at seed 20261222). The noise
 of the Gm cell and OTA integrates over the whole window whatever the
 interval, so the analog precision (lines, quantization excluded) does not
 depend on it. The dots give the standard deviation of 400 noisy conversions
