@@ -224,8 +224,8 @@ keeps its value.
 
 The table below gives the specification's rows from `signoff run
 signoff/alctac.toml`, run by `.ci/run` in a fresh clone with an empty HOME on
-commit 1511f6f (later commits change only documentation, plots and the
-plotting script). The drawn blocks (gm_cell, ota, cmfb and trim_bank) are
+commit 1511f6f. Later commits change no circuit, bench deck or model, and
+were not run through `.ci/run` again. The drawn blocks (gm_cell, ota, cmfb and trim_bank) are
 simulated from their extracted layout, capacitance only, and the other blocks
 from their schematics. The error model rows come from the model. A range
 gives the least and greatest of the mismatch samples at that corner.

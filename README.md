@@ -36,8 +36,10 @@ ls_edge --+    RC window)            +-- level_shifter --+       ^        trim_b
 ## 2 Results
 
 The figures below were produced by `signoff run signoff/alctac.toml`, run by
-`.ci/run` in a fresh clone with an empty HOME on 2026-12-22 (commit 1511f6f;
-later commits change only documentation, plots and the plotting script). The
+`.ci/run` in a fresh clone with an empty HOME on 2026-12-22 (commit 1511f6f).
+Later commits change documentation, plots, the plotting script, the benches'
+time-outs and one shared reader of 'NAME NUMBER' lines, and were not run
+through `.ci/run` again; pytest and the flow bench were run on them. The
 drawn blocks gm_cell, ota, cmfb and trim_bank are simulated from their
 extracted layout (capacitance only) in every row, and the other blocks from
 their schematics. The inl and dnl rows come from the error model, and
