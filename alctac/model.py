@@ -14,8 +14,8 @@ I(-Va) and I_s. The window opens at the release, the first step comes g later,
 and the window ends W(c) after the release, c being the trim code. With the
 step skew s (ls delay less hs delay), T_e = T + s and
 
-    (1)  Q(T) = Q_0 + k_+ * G_+ * T_e - q_e * E(T_e)     for T_e >= 0
-         Q(T) = Q_0 + k_- * G_- * T_e - q_e * E(T_e)     for T_e <  0
+    (1)  Q(T) = Q_0 + k_+ * G_+ * T_e - q_e * E(T_e) + R(T_e)     for T_e >= 0
+         Q(T) = Q_0 + k_- * G_- * T_e - q_e * E(T_e) + R(T_e)     for T_e <  0
          G_+  = I(+Va) - I_s,   G_- = I_s - I(-Va)
          Q_0  = I_i * g + I_s * (W(c) - g) + q_x
          E(T) = sign(T) * (1 - exp(-|T| / 0.1 ns))
@@ -23,10 +23,13 @@ step skew s (ls delay less hs delay), T_e = T + s and
 k_+ and k_- are the shares of the Gm current that reach the integrator's
 virtual grounds rather than held nodes, q_e a charge lost at each interval's
 edges, and q_x the charge that the release and the steps inject. E takes the
-0.1 ns rise of a level-shifter step. G_+ and G_- differ by the Gm cell's
-+Va/-Va asymmetry, k_+ and k_- by that of the loop, and with q_e they are the
-sign-dependent error left around zero. A change of I_s from I_i acts only
-through the offset.
+0.1 ns rise of a level-shifter step (typed, not measured). G_+ and G_- differ
+by the Gm cell's +Va/-Va asymmetry, k_+ and k_- by that of the loop, and with
+q_e they are the sign-dependent error left around zero. A change of I_s from
+I_i acts only through the offset. R is the rest of the simulated charge,
+piecewise linear through its values at the simulated intervals (zero at
+zero) and extended along its end segments, so a bend of the front end over
+the range reaches the transfer.
 
 Window. The RC window scales with the nominal Cint of the trim code,
 
@@ -38,21 +41,24 @@ with W_a and W_b simulated at trim codes a and b.
 Integrator. The held differential output at the sample, a hold time t_h
 after the point where C_e was read, is
 
-    (3)  V_h = Q(T) / C_e(c) * (1 - lambda * t_h) + V_x
+    (3)  V_h = H(Q(T) / C_e(c)) * (1 - lambda * t_h) + V_x
 
-C_e is the effective Cint, which holds the OTA's finite-gain error. It is
-simulated at a few trim codes and taken piecewise linear in n(c) between
-them. lambda is the leakage per ns and V_x the integrator's own output
-offset.
+C_e is the effective Cint, which holds the OTA's finite-gain error at small
+swing. It is simulated at a few trim codes and taken piecewise linear in n(c)
+between them. H maps the ideal output swing to the held one, piecewise
+linear through the simulated intervals at the reference code and extended
+along its end segments, which carries the OTA's gain over the output swing.
+lambda is the leakage per ns and V_x the integrator's own output offset.
 
 Conversion. The top plates sample V_h with gain g_s and offset v_s. The offset
-section moves them by O(t) when it returns from 16 + t to 16, and each data bit
+section moves them by O(t) when it returns from m + t to m, m being its
+centre (minus the lowest offset trim), and each data bit
 k lowers them by w_k when set. With the sampling word S = 1000 0000, the SAR
 keeps bit k (7 down to 0) when
 
     (4)  u - sum_j w_j * (b_j - S_j) > 0,
          u = g_s * V_h + v_s + O(t) - V_th + n,
-         O(t) = sum_j w_o,j * (o_j(16 + t) - o_j(16))
+         O(t) = sum_j w_o,j * (o_j(m + t) - o_j(m))
 
 with b_k set on trial. V_th is the comparator threshold and n the noise. Codes
 clip at 0 and 255 by construction, and the code grows with T because G_+, G_-,
@@ -81,13 +87,13 @@ import math
 
 import numpy as np
 
-from . import LSB_PS, ZERO_CODE
+from . import LSB_PS, ZERO_CODE, trim
 from .figures import ReadingError
 
 BOLTZMANN = 1.380649e-23
 BITS = 8
-OFFSET_BITS = 5
-OFFSET_CENTRE = 16
+OFFSET_CENTRE = -trim.OFFSET_RANGE.start
+OFFSET_BITS = (len(trim.OFFSET_RANGE) - 1).bit_length()
 SAMPLE_WORD = 1 << (BITS - 1)
 RANGE_NS = 2.4
 STEP_NS = 0.0002
@@ -104,6 +110,8 @@ def nominal_cint(code):
 # ------------------------------------------------------------------------------
 @dataclasses.dataclass
 class Die:
+    # Fields with defaults hold the piecewise parts of equations (1) and (3),
+    # flat for R and the identity for H.
     # Gm cell (A), in-loop share and injected charge (C)
     i_plus: float
     i_minus: float
@@ -142,6 +150,12 @@ class Die:
     c_shifter: float = float("inf")
     temp_c: float = 27.0
 
+    # rest of the charge (ns, C) and output swing (V, V)
+    residual_ns: tuple = (-1.0, 1.0)
+    residual_charge: tuple = (0.0, 0.0)
+    swing_ideal: tuple = (-1.0, 1.0)
+    swing_held: tuple = (-1.0, 1.0)
+
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
@@ -155,6 +169,15 @@ class Die:
         self.window_ns = tuple(float(window) for window in self.window_ns)
         self.cint_codes = tuple(int(code) for code in self.cint_codes)
         self.cint_values = tuple(float(value) for value in self.cint_values)
+        for points, values in (("residual_ns", "residual_charge"), ("swing_ideal", "swing_held")):
+            xs = tuple(float(value) for value in getattr(self, points))
+            ys = tuple(float(value) for value in getattr(self, values))
+            if len(xs) < 2 or len(ys) != len(xs) or np.any(np.diff(xs) <= 0):
+                raise ReadingError(f"{points} needs two or more rising points with one value each: {xs} {ys}")
+            setattr(self, points, xs)
+            setattr(self, values, ys)
+        if np.any(np.diff(self.swing_held) <= 0):
+            raise ReadingError(f"the held output must rise with the swing: {self.swing_held}")
         if len(self.cint_codes) < 2 or len(self.cint_values) != len(self.cint_codes) or list(self.cint_codes) != sorted(set(self.cint_codes)):
             raise ReadingError(f"Cint needs two or more rising trim codes with one value each: {self.cint_codes} {self.cint_values}")
         if len(self.weights) != BITS or len(self.offset_weights) != OFFSET_BITS:
@@ -197,15 +220,23 @@ class Die:
         return float(share * nominal_cint(code))
 
     # ---- equations (1) to (4) ---------------------------------------------------
-    def charge(self, interval_ns, code):
-        effective = np.asarray(interval_ns, dtype=float) + self.skew_ns
-        base = self.i_init * self.gap_ns + self.i_static * (self.window(code) - self.gap_ns)
+    def signal_charge(self, effective_ns):
+        """Q(T) - Q_0 of equation (1) at T_e."""
+        effective = np.asarray(effective_ns, dtype=float)
         slope = np.where(effective >= 0, self.loop_share * self.gain_plus, self.loop_share_minus * self.gain_minus)
         edge = self.q_edge * np.sign(effective) * (1 - np.exp(-np.abs(effective) / EDGE_NS))
-        return (base + slope * effective) * 1e-9 + self.q_inject - edge
+        return slope * effective * 1e-9 - edge + piecewise(effective, self.residual_ns, self.residual_charge)
+
+    def charge(self, interval_ns, code):
+        base = (self.i_init * self.gap_ns + self.i_static * (self.window(code) - self.gap_ns)) * 1e-9 + self.q_inject
+        return base + self.signal_charge(np.asarray(interval_ns, dtype=float) + self.skew_ns)
+
+    def swing(self, ideal):
+        """H of equation (3)."""
+        return piecewise(ideal, self.swing_ideal, self.swing_held)
 
     def held(self, interval_ns, code):
-        return self.charge(interval_ns, code) / self.cint(code) * (1 - self.leak_per_ns * self.hold_ns) + self.v_offset
+        return self.swing(self.charge(interval_ns, code) / self.cint(code)) * (1 - self.leak_per_ns * self.hold_ns) + self.v_offset
 
     def offset_shift(self, trim_offset):
         sample, centre = OFFSET_CENTRE + trim_offset, OFFSET_CENTRE
@@ -213,7 +244,7 @@ class Die:
 
     def drive(self, interval_ns, trim_cint, trim_offset, noise=0.0):
         """u of equation (4), in V at the top plates."""
-        if not 0 <= trim_cint <= 31 or not -16 <= trim_offset <= 15:
+        if trim_cint not in trim.CODES or trim_offset not in trim.OFFSET_RANGE:
             raise ValueError(f"trim_cint {trim_cint} or trim_offset {trim_offset} out of range")
         return (self.sample_gain * self.held(interval_ns, trim_cint) + self.sample_offset
                 + self.offset_shift(trim_offset) - self.threshold + noise)
@@ -252,6 +283,16 @@ def load_die(text):
     if set(fields) - names or required - set(fields):
         raise ReadingError(f"model parameters: unknown {sorted(set(fields) - names)}, missing {sorted(required - set(fields))}")
     return Die(**fields)
+
+
+def piecewise(x, points, values):
+    """Linear through (points, values), extended along the end segments."""
+    x = np.asarray(x, dtype=float)
+    points, values = np.asarray(points, dtype=float), np.asarray(values, dtype=float)
+    inside = np.interp(x, points, values)
+    below = values[0] + (x - points[0]) * (values[1] - values[0]) / (points[1] - points[0])
+    above = values[-1] + (x - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2])
+    return np.where(x < points[0], below, np.where(x > points[-1], above, inside))
 
 
 # ------------------------------------------------------------------------------

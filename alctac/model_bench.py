@@ -24,7 +24,9 @@ from .tester import ROOT, NgspiceTester, SimulationError, log_errors
 COMPOSITION = ("integrator",)
 INCLUDE = re.compile(r"^\.include\s+\.\./circuits/(\w+)\.sp\s*$", re.IGNORECASE)
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([a-z_][\w.]*)\s*=\s*({NUMBER})\s*(?:$|\s)", re.IGNORECASE)
+SWEEP = re.compile(rf"^sweep_point code (\d+) interval ({NUMBER}) charge ({NUMBER}) held ({NUMBER})\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -68,6 +70,22 @@ def read_figures(text):
     return values
 
 
+def read_sweep(text):
+    """{(trim code, interval in ns): (charge, held output)} of the sweep_point lines of an ngspice log."""
+    points = {}
+    for line in text.split("\n"):
+        if not line.startswith("sweep_point"):
+            continue
+        match = SWEEP.match(line.rstrip())
+        if not match:
+            raise ReadingError(f"garbled sweep line: {line.strip()}")
+        key = (int(match[1]), round(float(match[2]), 6))
+        if key in points:
+            raise ReadingError(f"sweep point {key} appears twice")
+        points[key] = (float(match[3]), float(match[4]))
+    return points
+
+
 def simulate(folder, text):
     """Runs one deck in its own folder. Returns (figures, CPU seconds)."""
     folder = pathlib.Path(folder)
@@ -84,7 +102,11 @@ def simulate(folder, text):
     failed += [line.strip() for line in log.split("\n") if "failed" in line.lower() and "meas" in line.lower()]
     if process.returncode != 0 or failed:
         raise SimulationError(f"ngspice failed in {folder}: {failed[:2] or process.returncode}")
-    return read_figures(log), usage.ru_utime + usage.ru_stime
+    figures = read_figures(log)
+    sweep = read_sweep(log)
+    if sweep:
+        figures["sweep"] = sweep
+    return figures, usage.ru_utime + usage.ru_stime
 
 
 WORKERS = 4
@@ -191,13 +213,21 @@ BLOCKS = ("model_gm", "model_timing", "model_integrator", "model_cdac", "model_c
 WINDOW_CODES = (4, 28)
 INTEGRATOR_CODE = 16
 CINT_CODES = (4, 28)
+CINT_NS = 1.6
 INTEGRATOR_WINDOW_NS = 6.7
 INTEGRATOR_GAP_NS = 0.7
-INTEGRATOR_SMALL_NS = 0.4
 INTEGRATOR_HOLD_NS = 20.0
+LATE_NS = 2.4
 HOLD_NS = 30.0
+
+# Intervals of the integrator deck at the reference code. The line and edge
+# charge of equation (1) come from those within LINE_NS, the rest of the
+# charge and the output swing from all but HELD_OUT_NS. Those two are left
+# out so that the agreement at -2 and +2 ns compares a prediction.
+SWEEP_NS = (-2.4, -1.8, -1.2, -0.6, 0.0, 0.6, 1.2, 1.8, 2.4)
+HELD_OUT_NS = (-2.0, 2.0)
+LINE_NS = 1.2
 CDAC_SWING_V = 0.4
-TOP_POINTS = 15
 
 # Noise that no block simulation here gives, from the budgets of the
 # architecture (LSB rms): Gm cell with its loads and the OTA over the window,
@@ -214,15 +244,18 @@ def need(figures, *names):
 
 
 def cdac_weights(figures):
-    """(weights of d0 to d7, weights of o0 to o4, sampling gain, sampling offset), in V at the top plates."""
-    top = need(figures, *[f"top_{index:02d}" for index in range(TOP_POINTS)])
-    steps = np.diff(top[:14])
-    # d7 and o4 fall, every other bit rises, and setting a bit lowers the top plates
-    changes = [-1, 1, 1, 1, 1, 1, 1, 1, -1, 1, 1, 1, 1]
+    """(weights of d0 to d7, weights of the offset bits from o0, sampling gain, sampling offset), in V at the top plates."""
+    points = 2 + model.BITS + model.OFFSET_BITS
+    top = need(figures, *[f"top_{index:02d}" for index in range(points)])
+    if f"top_{points:02d}" in figures:
+        raise ReadingError(f"the CDAC deck gives more than the {points} top-plate levels of {model.OFFSET_BITS} offset bits")
+    steps = np.diff(top[:-1])
+    # the top data and offset bits fall, every other bit rises, and setting a bit lowers the top plates
+    changes = [-1] + [1] * (model.BITS - 1) + [-1] + [1] * (model.OFFSET_BITS - 1)
     weights = [-step / change for step, change in zip(steps, changes)]
-    bits = weights[:8][::-1]
-    offsets = weights[8:][::-1]
-    return bits, offsets, (top[14] - top[0]) / CDAC_SWING_V, top[0]
+    bits = weights[:model.BITS][::-1]
+    offsets = weights[model.BITS:][::-1]
+    return bits, offsets, (top[-1] - top[0]) / CDAC_SWING_V, top[0]
 
 
 def side_weights(values, capacitors, side):
@@ -278,25 +311,19 @@ def fit_die(figures, capacitors, values, temp_c):
     release_b, window_b = need(timing, f"release_{code_b}", f"window_{code_b}")
     gap_ns = (step_hs - release) * 1e9
 
-    q_zero, q_minus, q_small, q_plus = need(integrator, "q_zero", "q_minus", "q_small", "q_plus")
-    v_zero, v_minus, v_plus, v_late = need(integrator, "v_zero", "v_minus", "v_plus", "v_plus_late")
-    if v_plus <= v_minus or q_plus <= q_minus:
-        raise ReadingError(f"the integrator does not follow the interval: {v_minus} V at -2 ns, {v_plus} V at +2 ns")
-    c_ref = (q_plus - q_minus) / (v_plus - v_minus)
+    charge, held, c_ref, v_offset, swing = integrator_fit(integrator)
     cint = {INTEGRATOR_CODE: c_ref}
     for code in CINT_CODES:
-        charge, held = need(integrator, f"q_plus_{code}", f"v_plus_{code}")
-        if held <= v_zero or charge <= q_zero:
+        total, output = sweep_point(integrator, code, CINT_NS)
+        ideal = model.piecewise(output - v_offset, swing[1], swing[0])
+        if ideal <= 0 or total <= 0:
             raise ReadingError(f"the integrator does not follow the interval at trim code {code}")
-        cint[code] = (charge - q_zero) / (held - v_zero)
+        cint[code] = total / ideal
     gain_plus, gain_minus = i_plus - i_static, i_static - i_minus
-    saturation = 1 - math.exp(-INTEGRATOR_SMALL_NS / model.EDGE_NS)
-    plus, small = q_plus - q_zero, q_small - q_zero
-    share = (plus - small / saturation) / (gain_plus * (2 - INTEGRATOR_SMALL_NS / saturation) * 1e-9)
-    q_edge = share * gain_plus * 2e-9 - plus
-    share_minus = (q_edge - (q_minus - q_zero)) / (gain_minus * 2e-9)
-    q_inject = q_zero - (i_init * INTEGRATOR_GAP_NS + i_static * (INTEGRATOR_WINDOW_NS - INTEGRATOR_GAP_NS)) * 1e-9
-    leak = (v_plus - v_late) / (v_plus - v_zero) / INTEGRATOR_HOLD_NS
+    slope_plus, slope_minus, q_edge, residual = line_fit(charge)
+    q_inject = charge[0.0] - (i_init * INTEGRATOR_GAP_NS + i_static * (INTEGRATOR_WINDOW_NS - INTEGRATOR_GAP_NS)) * 1e-9
+    (v_late,) = need(integrator, "v_late")
+    leak = (held[LATE_NS] - v_late) / (held[LATE_NS] - v_offset) / INTEGRATOR_HOLD_NS
 
     bits, offsets, sample_gain, sample_offset = cdac_weights(cdac)
     (threshold,) = need(comparator, "threshold")
@@ -307,14 +334,77 @@ def fit_die(figures, capacitors, values, temp_c):
 
     die = model.Die(
         i_plus=i_plus, i_minus=i_minus, i_static=i_static, i_init=i_init,
-        loop_share=share, loop_share_minus=share_minus, q_edge=q_edge, q_inject=q_inject, va=0.5 * (va_hs + va_ls),
+        loop_share=slope_plus / gain_plus, loop_share_minus=slope_minus / gain_minus, q_edge=q_edge, q_inject=q_inject,
+        va=0.5 * (va_hs + va_ls),
         gap_ns=gap_ns, skew_ns=(step_ls - step_hs) * 1e9, window_codes=WINDOW_CODES,
         window_ns=((window_a - release) * 1e9, (window_b - release_b) * 1e9),
-        cint_codes=tuple(sorted(cint)), cint_values=tuple(cint[code] for code in sorted(cint)), leak_per_ns=leak, hold_ns=HOLD_NS, v_offset=v_zero - q_zero / c_ref,
+        cint_codes=tuple(sorted(cint)), cint_values=tuple(cint[code] for code in sorted(cint)), leak_per_ns=leak, hold_ns=HOLD_NS, v_offset=v_offset,
         weights=tuple(bits), offset_weights=tuple(offsets), sample_gain=sample_gain, sample_offset=sample_offset,
         threshold=threshold, sigma_comparator=COMPARATOR_NOISE_LSB * lsb,
-        sigma_charge=CHARGE_NOISE_LSB * lsb * c_ref / sample_gain, c_top=float(c_top), c_shifter=c_shifter, temp_c=temp_c)
+        sigma_charge=CHARGE_NOISE_LSB * lsb * c_ref / sample_gain, c_top=float(c_top), c_shifter=c_shifter, temp_c=temp_c,
+        residual_ns=tuple(sorted(residual)), residual_charge=tuple(residual[point] for point in sorted(residual)),
+        swing_ideal=swing[0], swing_held=swing[1])
     return die
+
+
+def sweep_point(integrator, code, interval):
+    points = integrator.get("sweep", {})
+    key = (code, round(interval, 6))
+    if key not in points:
+        raise ReadingError(f"the integrator deck has no point at trim code {code} and {interval:+.1f} ns")
+    return points[key]
+
+
+def integrator_fit(integrator):
+    """Charge and held output at each fitted interval of the reference code, the reference Cint, V_x and H."""
+    charge, held = {}, {}
+    for interval in SWEEP_NS:
+        charge[interval], held[interval] = sweep_point(integrator, INTEGRATOR_CODE, interval)
+    low, high = -LINE_NS, LINE_NS
+    if held[high] <= held[low] or charge[high] <= charge[low]:
+        raise ReadingError(f"the integrator does not follow the interval: {held[low]} V at {low} ns, {held[high]} V at {high} ns")
+    c_ref = (charge[high] - charge[low]) / (held[high] - held[low])
+    v_offset = held[0.0] - charge[0.0] / c_ref
+    ideal = [charge[interval] / c_ref for interval in SWEEP_NS]
+    output = [held[interval] - v_offset for interval in SWEEP_NS]
+    if np.any(np.diff(ideal) <= 0) or np.any(np.diff(output) <= 0):
+        raise ReadingError("the integrator's charge or held output does not rise with the interval")
+    return charge, held, c_ref, v_offset, (tuple(ideal), tuple(output))
+
+
+def line_fit(charge):
+    """k_+ G_+ and k_- G_- (A), q_e (C) of equation (1) by least squares within LINE_NS, and R at every interval."""
+    rows, values = [], []
+    for interval, total in charge.items():
+        if interval and abs(interval) <= LINE_NS + 1e-9:
+            edge = math.copysign(1 - math.exp(-abs(interval) / model.EDGE_NS), interval)
+            rows.append([interval * 1e-9 if interval > 0 else 0.0, interval * 1e-9 if interval < 0 else 0.0, -edge])
+            values.append(total - charge[0.0])
+    rows = np.array(rows)
+    if len(rows) < 3 or not rows[:, 0].any() or not rows[:, 1].any():
+        raise ReadingError("the line of equation (1) needs intervals of both signs")
+    # columns scaled to one so that the charge and current terms weigh alike
+    scale = np.max(np.abs(rows), axis=0)
+    solution = np.linalg.lstsq(rows / scale, np.array(values), rcond=None)[0] / scale
+    slope_plus, slope_minus, q_edge = (float(value) for value in solution)
+    residual = {}
+    for interval, total in charge.items():
+        edge = math.copysign(1 - math.exp(-abs(interval) / model.EDGE_NS), interval) if interval else 0.0
+        line = (slope_plus if interval >= 0 else slope_minus) * interval * 1e-9 - q_edge * edge
+        residual[interval] = total - charge[0.0] - line
+    return slope_plus, slope_minus, q_edge, residual
+
+
+def held_out(die, integrator):
+    """{interval: model less deck held output, in LSB at the top plates} at the intervals that the fit leaves out."""
+    zero_charge, _ = sweep_point(integrator, INTEGRATOR_CODE, 0.0)
+    errors = {}
+    for interval in HELD_OUT_NS:
+        _, held = sweep_point(integrator, INTEGRATOR_CODE, interval)
+        charge = zero_charge + float(die.signal_charge(interval))
+        predicted = die.v_offset + float(die.swing(charge / die.cint(INTEGRATOR_CODE)))
+        errors[interval] = (predicted - held) * die.sample_gain / die.lsb_volts
+    return errors
 
 
 def drawn_die(die, values, nominal, capacitors):
@@ -392,6 +482,9 @@ def main():
     die = dies["corner"]
     trim_die = dies.get("trim", die)
     print_die(die, corner)
+    errors = held_out(die, results[("corner", "model_integrator")])
+    print("  integrator deck, intervals left out of the fit: "
+          + ", ".join(f"{error:+.3f} LSB at {interval:+.1f} ns" for interval, error in errors.items()) + " (model less deck)")
 
     # Production trim on the model die at 27 C and 1.8 V
     result = trim.run(model.ModelTester(trim_die))

@@ -107,80 +107,51 @@ save outp outn vamn#branch vamp#branch
 
 * One run for each interval, each from its own operating point, because a
 * reset of 14 ns between conversions left a memory of the previous output.
-alterparam lead = 0
-reset
-tran 10p 42n 0 100p
-let vd = v(outp) - v(outn)
-let charge = integ(i(vamp) - i(vamn))
-meas tran q_start find charge at=9.9n
-meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=41.7n
-let q_zero = q_end - q_start
-echo "q_zero = $&q_zero"
-echo "v_zero = $&v_held"
+* Intervals at trim code 16, the last one held 20 ns longer for the leakage
+set leads = ( 0 -0.6 0.6 -1.2 1.2 -1.8 1.8 -2 2 -2.4 )
+set late  = ( 2.4 )
+set codes = ( 4 28 )
+foreach lead $leads
+  alterparam lead = $lead
+  reset
+  tran 10p 42n 0 100p
+  let vd = v(outp) - v(outn)
+  let charge = integ(i(vamp) - i(vamn))
+  meas tran q_start find charge at=9.9n
+  meas tran q_end find charge at=17.7n
+  meas tran v_held find vd at=41.7n
+  let q_window = q_end - q_start
+  echo "sweep_point code 16 interval $lead charge $&q_window held $&v_held"
+end
+foreach lead $late
+  alterparam lead = $lead
+  reset
+  tran 10p 62n 0 100p
+  let vd = v(outp) - v(outn)
+  let charge = integ(i(vamp) - i(vamn))
+  meas tran q_start find charge at=9.9n
+  meas tran q_end find charge at=17.7n
+  meas tran v_held find vd at=41.7n
+  meas tran v_late find vd at=61.7n
+  let q_window = q_end - q_start
+  echo "sweep_point code 16 interval $lead charge $&q_window held $&v_held"
+  echo "v_late = $&v_late"
+end
 
-alterparam lead = -2
-reset
-tran 10p 42n 0 100p
-let vd = v(outp) - v(outn)
-let charge = integ(i(vamp) - i(vamn))
-meas tran q_start find charge at=9.9n
-meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=41.7n
-let q_minus = q_end - q_start
-echo "q_minus = $&q_minus"
-echo "v_minus = $&v_held"
-
-alterparam lead = 0.4
-reset
-tran 10p 42n 0 100p
-let vd = v(outp) - v(outn)
-let charge = integ(i(vamp) - i(vamn))
-meas tran q_start find charge at=9.9n
-meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=41.7n
-let q_small = q_end - q_start
-echo "q_small = $&q_small"
-echo "v_small = $&v_held"
-
-alterparam lead = 2
-reset
-tran 10p 62n 0 100p
-let vd = v(outp) - v(outn)
-let charge = integ(i(vamp) - i(vamn))
-meas tran q_start find charge at=9.9n
-meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=41.7n
-let q_plus = q_end - q_start
-echo "q_plus = $&q_plus"
-echo "v_plus = $&v_held"
-meas tran v_late find vd at=61.7n
-echo "v_plus_late = $&v_late"
-
-* Effective Cint at trim codes 4 and 28, with hs leading by 2 ns
-alterparam lead = 2
-alterparam code = 4
-reset
-tran 10p 42n 0 100p
-let vd = v(outp) - v(outn)
-let charge = integ(i(vamp) - i(vamn))
-meas tran q_start find charge at=9.9n
-meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=41.7n
-let q_plus_4 = q_end - q_start
-echo "q_plus_4 = $&q_plus_4"
-echo "v_plus_4 = $&v_held"
-alterparam code = 28
-reset
-tran 10p 42n 0 100p
-let vd = v(outp) - v(outn)
-let charge = integ(i(vamp) - i(vamn))
-meas tran q_start find charge at=9.9n
-meas tran q_end find charge at=17.7n
-meas tran v_held find vd at=41.7n
-let q_plus_28 = q_end - q_start
-echo "q_plus_28 = $&q_plus_28"
-echo "v_plus_28 = $&v_held"
+* Effective Cint at other trim codes, at the +1.6 ns of the production trim
+foreach code $codes
+  alterparam lead = 1.6
+  alterparam code = $code
+  reset
+  tran 10p 42n 0 100p
+  let vd = v(outp) - v(outn)
+  let charge = integ(i(vamp) - i(vamn))
+  meas tran q_start find charge at=9.9n
+  meas tran q_end find charge at=17.7n
+  meas tran v_held find vd at=41.7n
+  let q_window = q_end - q_start
+  echo "sweep_point code $code interval 1.6 charge $&q_window held $&v_held"
+end
 .endc
 
 .end
