@@ -8,11 +8,13 @@
 Each run folder is that of one model bench (signoff sim ... model --corner C),
 which holds the fitted dies (die_corner.json, die_trim.json) and the header
 and netlist of its simulations. The first folder's header and netlist run the
-Gm cell and comparator decks at 27 C and 1.8 V with the kit's mismatch at
-fixed seeds, and the spread of their offsets in LSB, with the budget of the
-architecture for the blocks not drawn here (OTA, CMFB, preset kT/C and
-charge injection, 0.5 LSB), sets the offset of each die. The CDAC units get
-the kit's MIM mismatch, 0.47 % over sqrt(area in um2).
+zero interval of the integrator deck (bias, level shifters, Gm cell, OTA,
+CMFB, trim bank, CDAC and comparator as load), the timing deck and the
+comparator deck at 27 C and 1.8 V, without mismatch and with the kit's
+mismatch at fixed seeds. The spread of the held output, of the step skew and
+of the comparator threshold against the run without mismatch sets the offset
+of each die. The CDAC units get the kit's MIM mismatch, 0.47 % over
+sqrt(area in um2).
 """
 
 import dataclasses
@@ -30,13 +32,14 @@ from .figures import ReadingError
 DIES = 1000
 SEED = 20261222
 SEEDS = range(1, 21)
-UNDRAWN_LSB = 0.5
 # 2 um x 2 um units
 MIM_SIGMA = 4.7e-3 / 2.0
 UNITS = (1, 2, 4, 1, 2, 4, 8, 16)
-OFFSET_UNITS = (1, 2, 4, 8, 16)
+OFFSET_UNITS = tuple(2 ** bit for bit in range(model.OFFSET_BITS))
+MISMATCH_BENCHES = ("model_integrator", "model_timing", "model_comparator")
 EDGE_NS = 2.4
 NOISE_DRAWS = 2000
+WORKERS = 2
 
 
 def unit_scale(rng, units):
@@ -44,17 +47,21 @@ def unit_scale(rng, units):
     return np.array([1 + rng.normal(0, MIM_SIGMA / math.sqrt(2 * count)) for count in units])
 
 
-def draw(die, rng, front, comparator):
-    """A die with its own offset and CDAC draw, the same on every corner."""
-    signal = 0.5 * (die.gain_plus + die.gain_minus) * die.loop_share
-    window = die.window(16) - die.gap_ns
-    # an offset of x LSB at 20 ps is a static current of x * 20 ps / window of the signal
-    static = front * LSB_PS * 1e-3 / window * signal
+def draw(die, rng, front, skew, comparator):
+    """A die with its own offsets (V at the held output, ns of step skew, V at the comparator) and CDAC draw."""
     return dataclasses.replace(
-        die, i_static=die.i_static + static, i_plus=die.i_plus + static, i_minus=die.i_minus + static,
-        threshold=die.threshold + comparator * die.lsb_volts,
+        die, v_offset=die.v_offset + front, skew_ns=die.skew_ns + skew, threshold=die.threshold + comparator,
         weights=tuple(np.array(die.weights) * unit_scale(rng, UNITS)),
         offset_weights=tuple(np.array(die.offset_weights) * unit_scale(rng, OFFSET_UNITS)))
+
+
+def zero_interval_only(deck):
+    """The integrator deck with its zero-interval run alone."""
+    for name, values in (("leads", "0"), ("late", ""), ("codes", "")):
+        deck, count = re.subn(rf"(?m)^set {name}\s*=\s*\(.*\)\s*$", f"set {name} = ( {values} )", deck)
+        if count != 1:
+            raise ReadingError(f"the integrator deck has no single 'set {name}' line")
+    return deck
 
 
 def seeded_header(header_text, seed):
@@ -66,8 +73,12 @@ def seeded_header(header_text, seed):
     return seeded[0]
 
 
-def mismatch_offsets(folder, die, seeds=SEEDS):
-    """Offsets in LSB at 27 C and 1.8 V of the Gm cell and of the comparator, one for each seed."""
+def mismatch_offsets(folder, seeds=SEEDS):
+    """Offsets at 27 C and 1.8 V against the run without mismatch, one for each seed.
+
+    Returns the held output at the zero interval (V), the step skew (ns) and
+    the comparator threshold (V) as arrays, and the CPU seconds.
+    """
     folder = pathlib.Path(folder).resolve()
     header_text, netlist = (folder / "header.spice").read_text(), folder / "cells.spice"
 
@@ -77,47 +88,60 @@ def mismatch_offsets(folder, die, seeds=SEEDS):
     if settings is None:
         raise ReadingError(f"no spice/.spiceinit above {folder}")
     jobs = {}
-    for seed in seeds:
-        header = folder / "mismatch" / f"header_{seed}.spice"
+    for seed in [None, *seeds]:
+        header = folder / "mismatch" / f"header_{seed or 'nominal'}.spice"
         header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text(seeded_header(header_text, seed))
-        for bench in ("model_gm", "model_comparator"):
-            run = folder / "mismatch" / f"{bench}_{seed}"
+        header.write_text(header_text if seed is None else seeded_header(header_text, seed))
+        for bench in MISMATCH_BENCHES:
+            run = folder / "mismatch" / f"{bench}_{seed or 'nominal'}"
             run.mkdir(parents=True, exist_ok=True)
             shutil.copy(settings, run / ".spiceinit")
-            jobs[(bench, seed)] = (run, model_bench.deck_text(bench + ".sp", header, netlist, 1.8, 27))
-    results, seconds = model_bench.simulate_all(jobs)
-    window = die.window(trim.START_CODE) - die.gap_ns
-    front, comparator = [], []
-    for seed in seeds:
-        gm = results[("model_gm", seed)]
-        i_plus, i_minus, i_hs, i_ls = model_bench.need(gm, "i_plus", "i_minus", "i_static_hs", "i_static_ls")
-        signal = 0.5 * (i_plus - i_minus)
-        # the static current over the window, in LSB of 20 ps
-        front.append(0.5 * (i_hs + i_ls) / signal * window * 1000.0 / LSB_PS)
-        comparator.append(model_bench.need(results[("model_comparator", seed)], "threshold")[0] / die.lsb_volts)
-    return np.array(front), np.array(comparator), seconds
+            text = model_bench.deck_text(bench + ".sp", header, netlist, 1.8, 27)
+            jobs[(bench, seed)] = (run, zero_interval_only(text) if bench == "model_integrator" else text)
+    results, seconds = model_bench.simulate_all(jobs, workers=WORKERS)
+    offsets = {seed: read_offsets(results, seed) for seed in [None, *seeds]}
+    nominal = np.array(offsets[None])
+    front, skew, comparator = (np.array([offsets[seed] for seed in seeds]) - nominal).T
+    return front, skew, comparator, seconds
 
 
-def run(folder, front_sigma, comparator_sigma, dies=DIES, seed=SEED):
+def read_offsets(results, seed):
+    """(held output at zero in V, step skew in ns, comparator threshold in V) of one seed's runs."""
+    sweep = results[("model_integrator", seed)].get("sweep", {})
+    if list(sweep) != [(model_bench.INTEGRATOR_CODE, 0.0)]:
+        raise ReadingError(f"the zero-interval run of seed {seed} gave {sorted(sweep)}")
+    code = model_bench.WINDOW_CODES[0]
+    step_hs, step_ls = model_bench.need(results[("model_timing", seed)], f"step_hs_{code}", f"step_ls_{code}")
+    (threshold,) = model_bench.need(results[("model_comparator", seed)], "threshold")
+    return sweep[(model_bench.INTEGRATOR_CODE, 0.0)][1], (step_ls - step_hs) * 1e9, threshold
+
+
+def offset_lsb(die, front):
+    """A held-output offset in codes at the reference trim code, before trim."""
+    return front * (1 - die.leak_per_ns * die.hold_ns) * die.sample_gain / die.lsb_volts
+
+
+def run(folder, front_sigma, skew_sigma, comparator_sigma, dies=DIES, seed=SEED):
+    """Figures of the Monte Carlo. The sigmas are in V at the held output, ns and V at the comparator."""
     folder = pathlib.Path(folder)
     corner = model.load_die((folder / "die_corner.json").read_text())
     trim_path = folder / "die_trim.json"
     at_trim = model.load_die(trim_path.read_text()) if trim_path.exists() else corner
     rng = np.random.default_rng(seed)
-    offsets, clipped, rejected, lsb_errors, precision = [], 0, 0, [], []
+    offsets, trims, clipped, rejected, lsb_errors, precision = [], [], 0, 0, [], []
     for _ in range(dies):
-        front, comparator = rng.normal(0, math.hypot(front_sigma, UNDRAWN_LSB)), rng.normal(0, comparator_sigma)
+        front, skew, comparator = rng.normal(0, front_sigma), rng.normal(0, skew_sigma), rng.normal(0, comparator_sigma)
         state = rng.bit_generator.state
-        hot = draw(corner, rng, front, comparator)
+        hot = draw(corner, rng, front, skew, comparator)
         rng.bit_generator.state = state
-        cold = draw(at_trim, rng, front, comparator)
+        cold = draw(at_trim, rng, front, skew, comparator)
         offsets.append(cold.analog_code(0.0, trim.START_CODE, 0) - model.ZERO_CODE)
         try:
             result = trim.run(model.ModelTester(cold))
         except (trim.TrimRejected, ReadingError):
             rejected += 1
             continue
+        trims.append(result.trim_offset)
         ends = hot.codes(np.array([-EDGE_NS, EDGE_NS]), result.trim_cint, result.trim_offset)
         clipped += int(ends[0] <= 0 or ends[1] >= 255)
         slope = (hot.analog_code(2.0, result.trim_cint, result.trim_offset) - hot.analog_code(-2.0, result.trim_cint, result.trim_offset)) / 4.0
@@ -127,6 +151,8 @@ def run(folder, front_sigma, comparator_sigma, dies=DIES, seed=SEED):
         precision.append(float(np.std(analog)))
     return {
         "dies": dies, "offset_sigma_lsb": float(np.std(offsets)), "offset_mean_lsb": float(np.mean(offsets)),
+        "trim_offset_sigma": float(np.std(trims)) if trims else float("nan"),
+        "trim_offset_range": (min(trims), max(trims)) if trims else (0, 0),
         "rejected": rejected, "clipped": clipped, "yield_pct": 100.0 * (dies - rejected - clipped) / dies,
         "lsb_error_pct": (float(np.min(lsb_errors)), float(np.max(lsb_errors))),
         "precision_lsb": (float(np.mean(precision)), float(np.max(precision))),
@@ -139,18 +165,21 @@ def main(argv):
         return 2
     first = pathlib.Path(argv[1])
     die = model.load_die(((first / "die_trim.json") if (first / "die_trim.json").exists() else (first / "die_corner.json")).read_text())
-    front, comparator, seconds = mismatch_offsets(first, die)
-    print(f"mismatch at 27 C and 1.8 V, seeds {SEEDS.start} to {SEEDS.stop - 1} ({seconds:.0f} CPU s):")
-    print(f"  Gm cell static current over the window: mean {front.mean():+.2f} LSB, sigma {front.std(ddof=1):.2f} LSB, "
-          f"{front.min():+.2f} to {front.max():+.2f} LSB")
-    print(f"  comparator threshold: mean {comparator.mean():+.3f} LSB, sigma {comparator.std(ddof=1):.3f} LSB")
-    front_sigma, comparator_sigma = front.std(ddof=1), comparator.std(ddof=1)
-    print(f"  offset sigma used: {math.hypot(front_sigma, UNDRAWN_LSB):.2f} LSB front end (with {UNDRAWN_LSB} LSB undrawn), "
-          f"{comparator_sigma:.2f} LSB comparator")
+    front, skew, comparator, seconds = mismatch_offsets(first)
+    front_lsb = offset_lsb(die, front)
+    print(f"mismatch at 27 C and 1.8 V, seeds {SEEDS.start} to {SEEDS.stop - 1} against no mismatch ({seconds:.0f} CPU s):")
+    print(f"  front end held output at zero: sigma {front.std(ddof=1) * 1e3:.3f} mV, {front_lsb.std(ddof=1):.2f} LSB "
+          f"(mean {front_lsb.mean():+.2f}, {front_lsb.min():+.2f} to {front_lsb.max():+.2f} LSB)")
+    print("  per seed (LSB): " + " ".join(f"{value:+.2f}" for value in front_lsb))
+    print(f"  step skew: sigma {skew.std(ddof=1) * 1e3:.3f} ps, mean {skew.mean() * 1e3:+.3f} ps")
+    print(f"  comparator threshold: sigma {offset_lsb(die, comparator).std(ddof=1):.3f} LSB, mean {offset_lsb(die, comparator).mean():+.3f} LSB")
+    sigmas = front.std(ddof=1), skew.std(ddof=1), comparator.std(ddof=1)
     for folder in argv[1:]:
-        figures = run(folder, front_sigma, comparator_sigma)
+        figures = run(folder, *sigmas)
         print(f"{folder}: {figures['dies']} dies, seed {SEED}")
         print(f"  offset before trim at 27 C: mean {figures['offset_mean_lsb']:+.2f} LSB, sigma {figures['offset_sigma_lsb']:.2f} LSB")
+        print(f"  trim_offset of the dies that trim: sigma {figures['trim_offset_sigma']:.2f}, "
+              f"{figures['trim_offset_range'][0]:+d} to {figures['trim_offset_range'][1]:+d}")
         print(f"  rejected by the trim {figures['rejected']}, clipped at +-{EDGE_NS} ns {figures['clipped']}, "
               f"yield {figures['yield_pct']:.1f} %")
         print(f"  trimmed LSB error {figures['lsb_error_pct'][0]:+.2f} to {figures['lsb_error_pct'][1]:+.2f} %")
