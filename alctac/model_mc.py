@@ -9,11 +9,13 @@ Each run folder is that of one model bench (signoff sim ... model --corner C),
 which holds the fitted dies (die_corner.json, die_trim.json) and the header
 and netlist of its simulations. The first folder's header and netlist run the
 zero interval of the integrator deck (bias, level shifters, Gm cell, OTA,
-CMFB, trim bank, CDAC and comparator as load), the timing deck and the
-comparator deck at 27 C and 1.8 V, without mismatch and with the kit's
-mismatch at fixed seeds. The spread of the held output, of the step skew and
-of the comparator threshold against the run without mismatch sets the offset
-of each die. The CDAC units get the kit's MIM mismatch, 0.47 % over
+CMFB, trim bank, CDAC and comparator as load), the timing deck, the CDAC deck
+and the comparator deck at 27 C and 1.8 V, without mismatch and with the
+kit's mismatch at fixed seeds. The spread of the held output, of the step
+skew and of the top-plate offset (comparator threshold less the CDAC's
+sampling offset) against the run without mismatch sets the offset of each
+die. Each deck draws its own mismatch, so a seed is not one die across the
+decks and only the spreads are used. The CDAC units get the kit's MIM mismatch, 0.47 % over
 sqrt(area in um2).
 """
 
@@ -36,7 +38,7 @@ SEEDS = range(1, 21)
 MIM_SIGMA = 4.7e-3 / 2.0
 UNITS = (1, 2, 4, 1, 2, 4, 8, 16)
 OFFSET_UNITS = tuple(2 ** bit for bit in range(model.OFFSET_BITS))
-MISMATCH_BENCHES = ("model_integrator", "model_timing", "model_comparator")
+MISMATCH_BENCHES = ("model_integrator", "model_timing", "model_cdac", "model_comparator")
 EDGE_NS = 2.4
 NOISE_DRAWS = 2000
 WORKERS = 2
@@ -48,7 +50,7 @@ def unit_scale(rng, units):
 
 
 def draw(die, rng, front, skew, comparator):
-    """A die with its own offsets (V at the held output, ns of step skew, V at the comparator) and CDAC draw."""
+    """A die with its own offsets (V at the held output, ns of step skew, V at the top plates) and CDAC draw."""
     return dataclasses.replace(
         die, v_offset=die.v_offset + front, skew_ns=die.skew_ns + skew, threshold=die.threshold + comparator,
         weights=tuple(np.array(die.weights) * unit_scale(rng, UNITS)),
@@ -77,10 +79,14 @@ def mismatch_offsets(folder, seeds=SEEDS):
     """Offsets at 27 C and 1.8 V against the run without mismatch, one for each seed.
 
     Returns the held output at the zero interval (V), the step skew (ns) and
-    the comparator threshold (V) as arrays, and the CPU seconds.
+    the top-plate offset (V) as arrays, and the CPU seconds.
     """
     folder = pathlib.Path(folder).resolve()
     header_text, netlist = (folder / "header.spice").read_text(), folder / "cells.spice"
+
+    # the CDAC and the comparator sample at the common mode of the bench's own bias run at 27 C
+    bias = folder / ("trim" if (folder / "trim").is_dir() else "corner") / "model_gm" / "run.log"
+    (v_cm,) = model_bench.need(model_bench.read_figures(bias.read_text()), "v_cm")
 
     # ngspice needs the settings that signoff gave the bench (the kit's models
     # fail without its compatibility mode), which it keeps above the run folder.
@@ -96,7 +102,8 @@ def mismatch_offsets(folder, seeds=SEEDS):
             run = folder / "mismatch" / f"{bench}_{seed or 'nominal'}"
             run.mkdir(parents=True, exist_ok=True)
             shutil.copy(settings, run / ".spiceinit")
-            text = model_bench.deck_text(bench + ".sp", header, netlist, 1.8, 27)
+            params = {"vcm": v_cm} if bench in ("model_cdac", "model_comparator") else None
+            text = model_bench.deck_text(bench + ".sp", header, netlist, 1.8, 27, params=params)
             jobs[(bench, seed)] = (run, zero_interval_only(text) if bench == "model_integrator" else text)
     results, seconds = model_bench.simulate_all(jobs, workers=WORKERS)
     offsets = {seed: read_offsets(results, seed) for seed in [None, *seeds]}
@@ -106,14 +113,15 @@ def mismatch_offsets(folder, seeds=SEEDS):
 
 
 def read_offsets(results, seed):
-    """(held output at zero in V, step skew in ns, comparator threshold in V) of one seed's runs."""
+    """(held output at zero in V, step skew in ns, top-plate offset in V) of one seed's runs."""
     sweep = results[("model_integrator", seed)].get("sweep", {})
     if list(sweep) != [(model_bench.INTEGRATOR_CODE, 0.0)]:
         raise ReadingError(f"the zero-interval run of seed {seed} gave {sorted(sweep)}")
     code = model_bench.WINDOW_CODES[0]
     step_hs, step_ls = model_bench.need(results[("model_timing", seed)], f"step_hs_{code}", f"step_ls_{code}")
     (threshold,) = model_bench.need(results[("model_comparator", seed)], "threshold")
-    return sweep[(model_bench.INTEGRATOR_CODE, 0.0)][1], (step_ls - step_hs) * 1e9, threshold
+    (sample,) = model_bench.need(results[("model_cdac", seed)], "top_00")
+    return sweep[(model_bench.INTEGRATOR_CODE, 0.0)][1], (step_ls - step_hs) * 1e9, threshold - sample
 
 
 def offset_lsb(die, front):
@@ -172,7 +180,8 @@ def main(argv):
           f"(mean {front_lsb.mean():+.2f}, {front_lsb.min():+.2f} to {front_lsb.max():+.2f} LSB)")
     print("  per seed (LSB): " + " ".join(f"{value:+.2f}" for value in front_lsb))
     print(f"  step skew: sigma {skew.std(ddof=1) * 1e3:.3f} ps, mean {skew.mean() * 1e3:+.3f} ps")
-    print(f"  comparator threshold: sigma {offset_lsb(die, comparator).std(ddof=1):.3f} LSB, mean {offset_lsb(die, comparator).mean():+.3f} LSB")
+    top = comparator / die.lsb_volts
+    print(f"  comparator threshold less CDAC sampling offset: sigma {top.std(ddof=1):.3f} LSB, mean {top.mean():+.3f} LSB")
     sigmas = front.std(ddof=1), skew.std(ddof=1), comparator.std(ddof=1)
     for folder in argv[1:]:
         figures = run(folder, *sigmas)

@@ -296,15 +296,15 @@ def test_mismatch_offsets_against_the_nominal_run():
     def results(held, skew, threshold):
         return {("model_integrator", 1): {"sweep": {(16, 0.0): (1e-15, held)}},
                 ("model_timing", 1): {"step_hs_4": 1e-9, "step_ls_4": 1e-9 + skew},
-                ("model_comparator", 1): {"threshold": threshold}}
-    assert model_mc.read_offsets(results(0.01, 2e-12, 1e-3), 1) == pytest.approx((0.01, 0.002, 1e-3))
+                ("model_comparator", 1): {"threshold": threshold}, ("model_cdac", 1): {"top_00": 3e-4}}
+    assert model_mc.read_offsets(results(0.01, 2e-12, 1e-3), 1) == pytest.approx((0.01, 0.002, 7e-4))
     broken = results(0.01, 2e-12, 1e-3)
     broken[("model_integrator", 1)]["sweep"][(16, 0.6)] = (1e-15, 0.1)
     with pytest.raises(ReadingError):
         model_mc.read_offsets(broken, 1)
-    del broken[("model_comparator", 1)]["threshold"]
-    with pytest.raises(ReadingError):
-        model_mc.read_offsets(results(0.01, 2e-12, 1e-3) | {("model_comparator", 1): {}}, 1)
+    for bench in ("model_comparator", "model_cdac", "model_timing"):
+        with pytest.raises(ReadingError):
+            model_mc.read_offsets(results(0.01, 2e-12, 1e-3) | {(bench, 1): {}}, 1)
 
 
 # ------------------------------------------------------------------------------
