@@ -606,3 +606,39 @@ with `signoff sim`, with the drawn blocks extracted.
     0.5 % of the plan. In the loop the share that reaches the virtual ground
     is lower for +Va by about as much, and the two slopes agree within
     0.02 % (model bench at every corner). Not changed.
+
+9.6 The model could not see a front end that bends
+    The fit read the integrator deck at 0, +0.4 and ±2 ns only, so equation
+    (1) was a line on each side plus an edge term, and the agreement
+    compared the codes at exactly the two intervals that set the line. Block
+    figures of a front end that loses 4 LSB between 2 and 2.4 ns gave an INL
+    of 0.00 LSB against 3.18 LSB of the true transfer, and an odd cubic
+    3.6 % short at 2 ns gave 0.68 LSB against 2.49 LSB, with an agreement
+    of 0. The deck now runs 0, ±0.6, ±1.2, ±1.8, ±2 and ±2.4 ns. The
+    charge and the held output are taken piecewise through every interval
+    but ±2 ns, which are left out so that the agreement compares a
+    prediction. The same two front ends now give 2.62 and 2.32 LSB
+    (tests/test_model.py).
+
+9.7 The parameter extraction had no known answer
+    Eight one-line slips in the fit and the model (the skew sign, the
+    negative share off by 2, the reference Cint doubled, the sign of q_e,
+    the drawn CDAC weights divided, the sign of the edge term, the sign of
+    the leakage and the top-plate kT/C halved) each left every test
+    passing. A test now builds the block figures of a known die, with edge
+    charge, skew, unequal shares and leakage, and checks that the fit
+    recovers every parameter, and the noise of equation (5) is checked by
+    hand. Each of the eight slips, and the leakage sign in the fit, now
+    fails a test.
+
+9.8 Monte Carlo offset from a typed budget
+    The model's offset sigma (2.3 to 3.6 LSB) came from the Gm cell and
+    comparator decks with 0.5 LSB typed for the OTA, CMFB, bias and level
+    shifters, while ten samples of the whole circuit gave trim offsets with
+    a sigma of 6.9 LSB (Mismatch, section 1). The offset of each model die
+    is now drawn from the zero-interval run of the integrator deck, which
+    holds the whole front end, with the timing, CDAC and comparator decks,
+    at each of 20 mismatch seeds. The typed budget is gone. The model's
+    offset sigma is now 4.1 to 4.4 LSB, and every die still trims within
+    -16 to +15 (1000 dies a corner, model). The rest of the gap to the
+    whole circuit is not explained and is left open.

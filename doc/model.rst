@@ -24,8 +24,8 @@ follows a gap g later, and the window ends W(c) after the release, c being
 the trim code. With the step skew s (ls delay less hs delay) and
 T_e = T + s, the charge into the virtual grounds is::
 
-    (1)  Q(T) = Q_0 + k_+ G_+ T_e - q_e E(T_e)      T_e >= 0
-         Q(T) = Q_0 + k_- G_- T_e - q_e E(T_e)      T_e <  0
+    (1)  Q(T) = Q_0 + k_+ G_+ T_e - q_e E(T_e) + R(T_e)      T_e >= 0
+         Q(T) = Q_0 + k_- G_- T_e - q_e E(T_e) + R(T_e)      T_e <  0
          G_+  = I(+Va) - I_s        G_- = I_s - I(-Va)
          Q_0  = I_i g + I_s (W(c) - g) + q_x
          E(T) = sign(T) (1 - exp(-|T| / 0.1 ns))
@@ -34,7 +34,11 @@ T_e = T + s, the charge into the virtual grounds is::
 virtual grounds, ``q_e`` a charge lost at the edges of an interval, and ``q_x`` the
 charge injected by the release and the steps. ``G_+`` differs from ``G_-`` by the Gm
 cell's +Va/-Va asymmetry, ``k_+`` from ``k_-`` by that of the loop, and with ``q_e``
-they form the sign-dependent error left around zero.
+they form the sign-dependent error left around zero. The 0.1 ns of E is the
+rise of a level-shifter step, typed and not measured. R is the rest of the
+simulated charge, zero at zero and piecewise linear through its values at
+the simulated intervals, extended along its end segments, so a front end
+that bends over the range bends the model's transfer too.
 
 The RC window follows the nominal Cint of the trim code,
 n(c) = 0.673 + 0.0202 c, and is simulated at codes a = 4 and b = 28::
@@ -45,22 +49,27 @@ The held differential output at the sample, a hold time ``t_h`` = 30 ns after
 the point where the integrator deck reads it (25 ns after the window, the
 last 20 ns of them on the CDAC), is::
 
-    (3)  V_h = Q(T) / C_e(c) (1 - lambda t_h) + V_x
+    (3)  V_h = H(Q(T) / C_e(c)) (1 - lambda t_h) + V_x
 
-``C_e`` is the effective Cint, which includes the finite gain of the OTA. It is
-simulated at trim codes 4, 16 and 28 and taken piecewise linear in n(c)
-between them, because it does not follow n(c) in proportion (at fast_cold it
-is 1.8 % above proportion at code 4 and 1.9 % below at code 28). lambda is
-the leakage per ns and ``V_x`` the integrator's own output offset.
+``C_e`` is the effective Cint, which includes the finite gain of the OTA at
+small swing. It is simulated at trim codes 4, 16 and 28 and taken piecewise
+linear in n(c) between them, because it does not follow n(c) in proportion
+(at fast_cold it is 1.8 % above proportion at code 4 and 1.9 % below at code
+28). H maps the ideal output swing to the held one. It is piecewise linear
+through the simulated intervals at code 16 and extended along its end
+segments, and it carries the OTA's gain over the output swing. lambda is the
+leakage per ns and ``V_x`` the integrator's own output offset. The hold time
+``t_h`` is typed from the conversion's timing, not measured.
 
 The top plates sample ``V_h`` with gain ``g_s`` and offset v_s. The offset section
-shifts them by O(t) when it returns from 16 + t to 16 units (t is
-``trim_offset``), and data bit k lowers them by ``w_k`` when it is set. Starting from
+shifts them by O(t) when it returns from m + t to m units (t is
+``trim_offset``, and m is minus its lowest value in the production trim, 16
+for -16 to +15), and data bit k lowers them by ``w_k`` when it is set. Starting from
 the sampling word S = 1000 0000, the SAR keeps bit k, from 7 down to 0, when::
 
     (4)  u - sum_j w_j (b_j - S_j) > 0
          u    = g_s V_h + v_s + O(t) - V_th + n
-         O(t) = sum_j w_o,j (o_j(16 + t) - o_j(16))
+         O(t) = sum_j w_o,j (o_j(m + t) - o_j(m))
 
 ``V_th`` is the comparator threshold and n the noise. The code clips at 0 and 255
 and grows when ``ls_edge`` comes later. Noise is referred to u and adds in
@@ -99,8 +108,8 @@ follows.
      - benches/model_gm.sp: bias, both level shifters and the Gm cell, its outputs held at ``v_vg`` as the OTA holds them, stepped hs first, then ls first
    * - g, s, ``W_a``, ``W_b``
      - benches/model_timing.sp: the timing block driven through 50 ohm, at trim codes 4 and 28
-   * - ``C_e``, ``k_+``, ``k_-``, ``q_e``, ``q_x``, lambda, ``V_x``
-     - benches/model_integrator.sp: bias, level shifters, Gm cell, OTA, CMFB and trim bank at code 16 with intervals 0, -2, +0.4 and +2 ns, and at codes 4 and 28 with +2 ns, each from its own operating point, the charge read by ammeters between the Gm cell and the virtual grounds. The CDAC is connected 5 ns after the window, as in a conversion
+   * - ``C_e``, ``k_+``, ``k_-``, ``q_e``, ``q_x``, R, H, lambda, ``V_x``
+     - benches/model_integrator.sp: bias, level shifters, Gm cell, OTA, CMFB and trim bank at code 16 with intervals 0, ±0.6, ±1.2, ±1.8, ±2 and ±2.4 ns, and at codes 4 and 28 with +1.6 ns, each from its own operating point, the charge read by ammeters between the Gm cell and the virtual grounds. The CDAC is connected 5 ns after the window, as in a conversion. The +2.4 ns run is held 20 ns longer for lambda
    * - ``w_k``, ``w_o,j``, ``g_s``, ``v_s``
      - benches/model_cdac.sp: the CDAC with the comparator as load, one bit changed every 4 ns after sampling, then a 0.4 V sample, at the ``v_cm`` of the bias deck
    * - ``V_th``
@@ -108,7 +117,42 @@ follows.
    * - CDAC draws, ``C_top``, ``C_ls``
      - the MIM values of cdac and level_shifter in the netlist, listed by ngspice without and with the kit's mismatch (five copies of the CDAC on the header's seed)
    * - ``sigma_q``, ``sigma_cmp``
-     - the noise budget of the architecture: Gm cell 0.25 LSB and OTA 0.15 LSB, comparator 0.2 LSB
+     - typed from the noise budget of the architecture: Gm cell 0.25 LSB and OTA 0.15 LSB, comparator 0.2 LSB
+
+The integrator deck is read as follows. ``k_+`` ``G_+``, ``k_-`` ``G_-`` and ``q_e`` are
+a least-squares fit of equation (1) to the charge at ±0.6 and ±1.2 ns
+against the zero interval. R takes what that line leaves at 0, ±0.6, ±1.2,
+±1.8 and ±2.4 ns. ``C_e`` at code 16 is the charge over the held output
+between -1.2 and +1.2 ns, ``V_x`` follows from the zero interval, and H runs
+through the held outputs of the same nine intervals. ``C_e`` at codes 4 and 28
+is the charge of the +1.6 ns run over the ideal swing that H gives back for
+its held output. The runs at -2 and +2 ns are not used by the fit. The bench
+prints the model's held output there against the deck's, in LSB, and the
+agreement row compares the model with the transistors at the same two
+intervals, so both compare a prediction.
+
+Four parameters are typed rather than measured, and the table below names
+the figures that rest on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Parameter
+     - Value
+     - Figures that depend on it
+   * - rise of E (``EDGE_NS``)
+     - 0.1 ns
+     - INL and DNL near zero. Refitted at 0.05 and 0.2 ns on the tt figures of section 3, the INL reads 0.222 and 0.181 LSB against 0.201 LSB (nominal CDAC, model), and the codes at ±2 ns do not move
+   * - hold time ``t_h`` (``HOLD_NS``)
+     - 30 ns
+     - the held output through lambda. At tt, 20 or 40 ns move the INL by under 0.001 LSB and the offset by under 0.0001 LSB (model)
+   * - ``sigma_q``
+     - 0.29 LSB rms
+     - the noise of equation (5), the noise line of the bench and the precision column of section 4
+   * - ``sigma_cmp``
+     - 0.2 LSB rms
+     - the same as ``sigma_q``
 
 The bench trims the model die at 27 C and 1.8 V with alctac/trim.py, then
 runs one whole-circuit transient with conversions at -2 and +2 ns at the
@@ -120,24 +164,24 @@ drawn ones, at the same trim.
 3 Results
 ---------
 
-The model bench was run once at each corner on commit 3aacc82 (later
-commits change no code that the bench runs), with ``signoff sim
-signoff/alctac.toml model --corner CORNER --out build/runs/model4_CORNER``,
-one corner after the other on four cores. The drawn blocks are simulated
-from their extracted layout and the others from their schematics, in the
-block decks and in the whole-circuit conversions alike. The table below
-gives the trim that the model die chose at 27 C and 1.8 V, the codes at -2
-and +2 ns of the model and of the transistors with that trim at the corner,
-and the figures of the run.
+The model bench was run once at each corner on commit dffd9a3, with
+``signoff sim signoff/alctac.toml model --corner CORNER -j 1``, one corner
+after the other in a copy of the project whose bench ran at most two
+ngspice runs at once (the bench itself runs four). The drawn blocks are
+simulated from their extracted layout and the others from their
+schematics, in the block decks and in the whole-circuit conversions alike.
+The table below gives the trim that the model die chose at 27 C and 1.8 V,
+the codes at -2 and +2 ns of the model and of the transistors with that
+trim at the corner, and the figures of the run.
 
 =========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
 Corner     Trim  Offset  Model codes   Transistor    Agree  INL    DNL        LSB error  Offset  CPU
                          (-2, +2 ns)   codes                (LSB)  (LSB)      (%)        (LSB)   (s)
 =========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
-tt         13    0       28, 226       29, 226       1      0.28   0.12       +0.96      -0.14   238
-slow_hot   4     0       33, 222       33, 222       0      0.32   0.10       +5.95      -0.12   311
-slow_cold  4     0       27, 227       26, 228       1      0.51   0.11       -0.13      -0.12   334
-fast_cold  26    0       25, 230       25, 230       0      0.29   0.13       -2.32      -0.17   296
+tt         13    0       28, 226       29, 226       1      0.23   0.13       +0.98      -0.14   126
+slow_hot   4     0       33, 222       33, 222       0      0.36   0.11       +5.96      -0.12   192
+slow_cold  4     0       27, 227       26, 228       1      0.56   0.11       -0.11      -0.12   242
+fast_cold  26    0       25, 230       25, 230       0      0.26   0.14       -2.32      -0.17   218
 =========  ====  ======  ============  ============  =====  =====  =========  =========  ======  ======
 
 Agree is model.agreement_lsb (model and transistors), INL and DNL are
@@ -145,76 +189,120 @@ model.inl_lsb and model.dnl_lsb, the worst over the nominal CDAC and five
 drawn ones (model), LSB error is the trimmed LSB at the corner against 20 ps
 (model), and Offset is the offset before trim at 27 C on the nominal die
 (model). CPU is the ngspice time of the run: the block decks and the
-conversion deck, whose two conversions take 146 to 161 CPU s. Every row of
-the bench is met at every corner, and every run stays within the 6 CPU
-minutes aimed for. Away from tt the gm, integrator and CDAC decks run a
-second time at 27 C and 1.8 V for the die that the trim uses, which takes
-the timing and comparator of the corner, because they move the offset by
-well under 0.2 LSB.
+conversion deck, whose two conversions take 63 to 106 CPU s. Every row of
+the bench is met at every corner. Away from tt the gm, integrator and CDAC
+decks run a second time at 27 C and 1.8 V for the die that the trim uses,
+which takes the timing and comparator of the corner, because they move the
+offset by well under 0.2 LSB.
 
-The trim codes agree with those of the CI convert and trim benches on the
-transistors (12 and 13 at tt, 4 and 5 on the slow dies, 26 and 27 on the
-fast dies), and the predicted trimmed LSB error with their lsb_drift
-(-0.77, +6.07, -1.48 and -2.76 % at tt, slow_hot, slow_cold and
-fast_cold), except that the model reads 1.35 points higher at slow_cold. The INL comes
-mostly from the edge charge ``q_e`` (-1.1 to -2.2 fC, largest at
-slow_cold): the charge of a +0.4 ns interval in the integrator deck is that
-much larger than the share of the +2 ns one, and the model puts it in as a
-step of 2 ``q_e`` at zero, spread over 0.1 ns. The slopes on either side of
-zero nearly agree. The Gm cell gives 0.8 % more current for +Va than for -Va
-at tt and 1.35 to 1.57 % at the other corners into held outputs, but in the
-loop ``k_+`` is lower than ``k_-`` by about as much, so ``k_+ G_+`` and
-``k_- G_-`` agree within 0.02 %.
+The integrator deck now runs thirteen transients where it ran six. At tt
+the block decks took 62.6 CPU s against 40.3 CPU s before the change, and
+the whole bench 126 CPU s against 113 CPU s (the same command on commit
+1f53689, on the same host). Away from tt the integrator deck runs twice,
+so the bench grows by about twice as much.
+
+The model's held output at the two intervals that the fit leaves out
+differs from that of the integrator deck by 0.001 to 0.009 LSB at every
+corner (model against schematic and extracted blocks). R reaches 0.07 to
+0.48 fC over the corners, at most 0.15 LSB of charge, and H departs from a
+straight line by at most 0.27 % (slow_cold). The front end is that straight
+over ±2.4 ns. The INL moved by at most 0.05 LSB from the earlier fit on
+0, +0.4 and ±2 ns, mostly because ``q_e`` now comes from ±0.6 and ±1.2 ns.
+The trim codes agree with those of the CI convert and trim
+benches on the transistors (12 and 13 at tt, 4 and 5 on the slow dies, 26
+and 27 on the fast dies), and the predicted trimmed LSB error with their
+lsb_drift (-0.77, +6.07, -1.48 and -2.76 % at tt, slow_hot, slow_cold and
+fast_cold), except that the model reads 1.37 points higher at slow_cold.
+The INL comes mostly from the edge charge ``q_e`` (-0.88 to -2.20 fC, largest
+at slow_cold), which the model puts in as a step of 2 ``q_e`` at zero, spread
+over the typed 0.1 ns. The Gm cell gives 0.8 % more current for +Va than
+for -Va at tt and 1.35 to 1.57 % at the other corners into held outputs,
+but in the loop ``k_+`` is lower than ``k_-`` by about as much.
+
+Two front ends that bend were fed to the fit as block figures
+(tests/test_model.py). One loses 4 LSB between 2 and 2.4 ns on each side,
+and its transfer has an INL of 3.18 LSB. The model prints 2.62 LSB. The
+other is an odd cubic of the held output, 3.6 % short at 2 ns, whose
+transfer has 2.49 LSB. The model prints 2.32 LSB, and its codes at ±2 ns,
+which the fit does not see, are within 1 LSB of the true ones. The fit
+read only 0, +0.4 and ±2 ns before, and printed 0.00 and 0.68 LSB.
 
 The planted fault cdac_bit_short (tests/cases/cdac_bit_short.patch, d5 one
-unit short on both sides) was applied to a copy of the project under
-build/runs/fault_copy, made from commit db75cf5, and run there with
-``signoff sim signoff/alctac.toml model --corner tt``. It read an INL of
-5.57 LSB and a DNL of 8.21 LSB (model), so the inl row failed. The agreement
-stayed at 0 LSB (model and transistors, codes 18 and 237 with trim codes 9
-and -4), because the model reads the CDAC from the same netlist.
+unit short on both sides) was applied with ``git apply`` to a copy of the
+project at commit dffd9a3 and run there with ``signoff sim
+signoff/alctac.toml model --corner tt``. It read an INL of 5.55 LSB and a
+DNL of 8.20 LSB (model), so the inl row failed. The agreement stayed at
+0 LSB (model and transistors, codes 18 and 237 with trim codes 9 and -4),
+because the model reads the CDAC from the same netlist. The fault was not
+run at the other three corners here.
 
 4 Monte Carlo
 -------------
 
 ``make model-mc`` runs alctac/model_mc.py on the dies that the four model
-bench runs of section 3 fitted (build/model/CORNER links to
-build/runs/model4_CORNER, the folders that ``make model-corners`` writes).
-It was run once, in 105 s on four cores. Each die gets an offset, a CDAC draw
-and the noise of equation (5), and the same draw is used for its 27 C die,
-which the production trim trims, and for its corner die, which converts.
+bench runs of section 3 fitted (build/model/CORNER, the folders that ``make
+model-corners`` writes). Each die gets an offset, a CDAC draw and the noise
+of equation (5), and the same draw is used for its 27 C die, which the
+production trim trims, and for its corner die, which converts. The run below
+was made on commit 18009d0 with the four folders of section 3, the
+mismatch decks two at a time.
 
-The offset is drawn from the spread of the blocks that can be simulated
-cheaply with the kit's mismatch: benches/model_gm.sp and
-benches/model_comparator.sp at 27 C and 1.8 V on the tt process, seeds 1 to
-20 (369 CPU s). The Gm cell's static current over the window gave a mean of
-+0.79 LSB and a sigma of 2.90 LSB (-3.45 to +5.75 LSB), and the comparator
-threshold a sigma of 0.23 LSB. The OTA, CMFB, bias and level shifters are
-not drawn, and 0.5 LSB sigma from the budget of the architecture stands in
-for them. Note that this understates the offset: the trim offsets of
-doc/mismatch.rst, over ten samples of the whole circuit on transistors, span
--12 to +10 LSB. The CDAC units get the kit's MIM mismatch (0.235 % for one
-2 um unit). The seed of the die draws is 20261222, and 1000 dies were drawn
-at each corner. The table below gives the results (model).
+The offset is drawn from the kit's mismatch through the whole front end. At
+27 C and 1.8 V on the tt process, with the header of the tt run, the
+zero-interval run of benches/model_integrator.sp (bias, level shifters, Gm
+cell, OTA, CMFB, trim bank, CDAC and comparator as load), the timing deck,
+the CDAC deck and the comparator deck are run once without mismatch and
+once for each of seeds 1 to 20 (84 runs, 406 CPU s). Each deck draws its own
+mismatch, so a seed is not one die across the decks, and only the spread of
+each figure against the run without mismatch is used. The table below gives
+those spreads (model, from schematic and extracted blocks).
 
-=========  ==============  ========  =======  ===============  ============
-Corner     Offset before   Rejected  Clipped  Trimmed LSB      Precision at
-           trim, sigma     by trim   at       error (%)        2 ns, worst
-           (LSB)                     2.4 ns                    (LSB rms)
-=========  ==============  ========  =======  ===============  ============
-tt         2.81            0         0        -1.21 to +1.09   0.423
-slow_hot   2.26            0         0        +5.94 to +6.14   0.498
-slow_cold  2.26            0         0        -0.08 to +0.11   0.488
-fast_cold  3.57            0         0        -3.75 to -2.17   0.360
-=========  ==============  ========  =======  ===============  ============
+======================================================  ==============  ===========
+Source                                                  Sigma           Sigma (LSB)
+======================================================  ==============  ===========
+Held output at the zero interval (whole front end)      24.2 mV         3.90
+Step skew of the timing block                           25.0 ps         1.25
+Comparator threshold less the CDAC's sampling offset    1.50 mV         0.24
+======================================================  ==============  ===========
+
+The LSB of the held output is taken at trim code 16 before the trim, and
+that of the skew is 20 ps. Each model die draws the three as independent
+normal figures with these sigmas and zero mean. Nothing is typed for any
+block any more. The CDAC units get the kit's MIM mismatch (0.235 % for
+one 2 um unit). The seed of the die draws is 20261222, and 1000 dies were
+drawn at each corner. The table below gives the results (model).
+
+=========  ==============  ===============  ========  =======  ===============  ============
+Corner     Offset before   trim_offset      Rejected  Clipped  Trimmed LSB      Precision at
+           trim, sigma     sigma, range     by trim   at       error (%)        2 ns, worst
+           (LSB)                                      2.4 ns                    (LSB rms)
+=========  ==============  ===============  ========  =======  ===============  ============
+tt         4.24            4.26, -13 to 13  0         0        -1.19 to +1.11   0.421
+slow_hot   4.09            4.16, -13 to 12  0         0        +5.98 to +6.20   0.499
+slow_cold  4.09            4.16, -13 to 12  0         0        -0.05 to +0.16   0.489
+fast_cold  4.44            4.36, -13 to 13  0         0        -3.75 to -2.16   0.361
+=========  ==============  ===============  ========  =======  ===============  ============
 
 The offset is given in codes at trim code 16 before the trim, so it scales
-with the pre-trim LSB of each process. Every die of every corner trims
-within the 5-bit offset range and converts -2.4 and +2.4 ns without
-clipping, a clipping yield of 100 % over 1000 dies. The precision excludes
-quantization. It rests on the noise budget of the architecture for the Gm
-cell, the OTA and the comparator, with the kT/C of the level-shifter
-presets and of the CDAC computed from the netlist's capacitors, and it
-meets the 0.6 LSB of the specification at every corner. The trimmed LSB
-error at slow_hot misses the 4 % of the stretch row on every die, as the
-transistor runs of doc/mismatch.rst do.
+with the pre-trim LSB of each process. Every one of the 1000 dies of every
+corner trims within the offset range of the production trim and converts
+-2.4 and +2.4 ns without clipping (model). This yield rests on an offset
+sigma of 4.1 to 4.4 LSB, and the model still understates the whole circuit:
+the trim offsets of the ten samples of the whole circuit on transistors in
+Mismatch, section 1 (at ss) are -12, -6, -3, +5, +9, -4, +2,
++3, +10 and -1, a sigma of 6.9 LSB, against 4.2 for the model's trim
+offsets. The same mismatch decks on the ss process at 27 C (header of the
+slow_hot run, seeds 1 to 10, without the CDAC deck) gave trim offsets with a
+sigma of 3.2 LSB. The cause of the difference has not been found. The
+decks here do not hold the SAR search itself (comparator kickback and the
+bottom-plate drivers while bits switch), and they take only the skew of the
+timing block's steps at half swing, not the shape of each edge into its
+level shifter. With a normal sigma of 6.9 LSB, about 2 % of dies would
+fall outside an offset range of -16 to +15.
+
+The precision excludes quantization. It rests on the typed noise of the Gm
+cell, the OTA and the comparator (section 2), with the kT/C of the
+level-shifter presets and of the CDAC computed from the netlist's
+capacitors, and it meets the 0.6 LSB of the specification at every corner
+(model). The trimmed LSB error at slow_hot misses the 4 % of the stretch row
+on every die, as the transistor runs of Mismatch, section 1, do.
