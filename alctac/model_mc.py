@@ -8,14 +8,14 @@
 Each run folder is that of one model bench (signoff sim ... model --corner C),
 which holds the fitted dies (die_corner.json, die_trim.json) and the header
 and netlist of its simulations. The first folder's header and netlist run the
-zero interval of the integrator deck (bias, level shifters, Gm cell, OTA,
-CMFB, trim bank, CDAC and comparator as load), the timing deck, the CDAC deck
-and the comparator deck at 27 C and 1.8 V, without mismatch and with the
-kit's mismatch at fixed seeds. The spread of the held output, of the step
-skew and of the top-plate offset (comparator threshold less the CDAC's
-sampling offset) against the run without mismatch sets the offset of each
-die. Each deck draws its own mismatch, so a seed is not one die across the
-decks and only the spreads are used. The CDAC units get the kit's MIM mismatch, 0.47 % over
+offset deck (the zero interval through the timing block, level shifters, Gm
+cell, integrator and bias, with the CDAC and comparator as load), the CDAC
+deck and the comparator deck at 27 C and 1.8 V, without mismatch and with
+the kit's mismatch at fixed seeds. The spread of the held output and of the
+top-plate offset (comparator threshold less the CDAC's sampling offset)
+against the run without mismatch sets the offset of each die. Each deck
+draws its own mismatch, so a seed is not one die across the decks and only
+the spreads are used. The CDAC units get the kit's MIM mismatch, 0.47 % over
 sqrt(area in um2).
 """
 
@@ -38,7 +38,7 @@ SEEDS = range(1, 21)
 MIM_SIGMA = 4.7e-3 / 2.0
 UNITS = (1, 2, 4, 1, 2, 4, 8, 16)
 OFFSET_UNITS = tuple(2 ** bit for bit in range(model.OFFSET_BITS))
-MISMATCH_BENCHES = ("model_integrator", "model_timing", "model_cdac", "model_comparator")
+MISMATCH_BENCHES = ("model_offset", "model_cdac", "model_comparator")
 EDGE_NS = 2.4
 NOISE_DRAWS = 2000
 WORKERS = 2
@@ -49,21 +49,12 @@ def unit_scale(rng, units):
     return np.array([1 + rng.normal(0, MIM_SIGMA / math.sqrt(2 * count)) for count in units])
 
 
-def draw(die, rng, front, skew, comparator):
-    """A die with its own offsets (V at the held output, ns of step skew, V at the top plates) and CDAC draw."""
+def draw(die, rng, front, comparator):
+    """A die with its own offsets (V at the held output, V at the top plates) and CDAC draw."""
     return dataclasses.replace(
-        die, v_offset=die.v_offset + front, skew_ns=die.skew_ns + skew, threshold=die.threshold + comparator,
+        die, v_offset=die.v_offset + front, threshold=die.threshold + comparator,
         weights=tuple(np.array(die.weights) * unit_scale(rng, UNITS)),
         offset_weights=tuple(np.array(die.offset_weights) * unit_scale(rng, OFFSET_UNITS)))
-
-
-def zero_interval_only(deck):
-    """The integrator deck with its zero-interval run alone."""
-    for name, values in (("leads", "0"), ("late", ""), ("codes", "")):
-        deck, count = re.subn(rf"(?m)^set {name}\s*=\s*\(.*\)\s*$", f"set {name} = ( {values} )", deck)
-        if count != 1:
-            raise ReadingError(f"the integrator deck has no single 'set {name}' line")
-    return deck
 
 
 def seeded_header(header_text, seed):
@@ -78,8 +69,8 @@ def seeded_header(header_text, seed):
 def mismatch_offsets(folder, seeds=SEEDS):
     """Offsets at 27 C and 1.8 V against the run without mismatch, one for each seed.
 
-    Returns the held output at the zero interval (V), the step skew (ns) and
-    the top-plate offset (V) as arrays, and the CPU seconds.
+    Returns the held output at the zero interval (V) and the top-plate
+    offset (V) as arrays, and the CPU seconds.
     """
     folder = pathlib.Path(folder).resolve()
     header_text, netlist = (folder / "header.spice").read_text(), folder / "cells.spice"
@@ -104,24 +95,22 @@ def mismatch_offsets(folder, seeds=SEEDS):
             shutil.copy(settings, run / ".spiceinit")
             params = {"vcm": v_cm} if bench in ("model_cdac", "model_comparator") else None
             text = model_bench.deck_text(bench + ".sp", header, netlist, 1.8, 27, params=params)
-            jobs[(bench, seed)] = (run, zero_interval_only(text) if bench == "model_integrator" else text)
+            jobs[(bench, seed)] = (run, text)
     results, seconds = model_bench.simulate_all(jobs, workers=WORKERS)
     offsets = {seed: read_offsets(results, seed) for seed in [None, *seeds]}
     nominal = np.array(offsets[None])
-    front, skew, comparator = (np.array([offsets[seed] for seed in seeds]) - nominal).T
-    return front, skew, comparator, seconds
+    front, comparator = (np.array([offsets[seed] for seed in seeds]) - nominal).T
+    return front, comparator, seconds
 
 
 def read_offsets(results, seed):
-    """(held output at zero in V, step skew in ns, top-plate offset in V) of one seed's runs."""
-    sweep = results[("model_integrator", seed)].get("sweep", {})
+    """(held output at zero in V, top-plate offset in V) of one seed's runs."""
+    sweep = results[("model_offset", seed)].get("sweep", {})
     if list(sweep) != [(model_bench.INTEGRATOR_CODE, 0.0)]:
-        raise ReadingError(f"the zero-interval run of seed {seed} gave {sorted(sweep)}")
-    code = model_bench.WINDOW_CODES[0]
-    step_hs, step_ls = model_bench.need(results[("model_timing", seed)], f"step_hs_{code}", f"step_ls_{code}")
+        raise ReadingError(f"the offset run of seed {seed} gave {sorted(sweep)}")
     (threshold,) = model_bench.need(results[("model_comparator", seed)], "threshold")
     (sample,) = model_bench.need(results[("model_cdac", seed)], "top_00")
-    return sweep[(model_bench.INTEGRATOR_CODE, 0.0)][1], (step_ls - step_hs) * 1e9, threshold - sample
+    return sweep[(model_bench.INTEGRATOR_CODE, 0.0)][1], threshold - sample
 
 
 def offset_lsb(die, front):
@@ -129,8 +118,8 @@ def offset_lsb(die, front):
     return front * (1 - die.leak_per_ns * die.hold_ns) * die.sample_gain / die.lsb_volts
 
 
-def run(folder, front_sigma, skew_sigma, comparator_sigma, dies=DIES, seed=SEED):
-    """Figures of the Monte Carlo. The sigmas are in V at the held output, ns and V at the comparator."""
+def run(folder, front_sigma, comparator_sigma, dies=DIES, seed=SEED):
+    """Figures of the Monte Carlo. The sigmas are in V at the held output and at the top plates."""
     folder = pathlib.Path(folder)
     corner = model.load_die((folder / "die_corner.json").read_text())
     trim_path = folder / "die_trim.json"
@@ -138,11 +127,11 @@ def run(folder, front_sigma, skew_sigma, comparator_sigma, dies=DIES, seed=SEED)
     rng = np.random.default_rng(seed)
     offsets, trims, clipped, rejected, lsb_errors, precision = [], [], 0, 0, [], []
     for _ in range(dies):
-        front, skew, comparator = rng.normal(0, front_sigma), rng.normal(0, skew_sigma), rng.normal(0, comparator_sigma)
+        front, comparator = rng.normal(0, front_sigma), rng.normal(0, comparator_sigma)
         state = rng.bit_generator.state
-        hot = draw(corner, rng, front, skew, comparator)
+        hot = draw(corner, rng, front, comparator)
         rng.bit_generator.state = state
-        cold = draw(at_trim, rng, front, skew, comparator)
+        cold = draw(at_trim, rng, front, comparator)
         offsets.append(cold.analog_code(0.0, trim.START_CODE, 0) - model.ZERO_CODE)
         try:
             result = trim.run(model.ModelTester(cold))
@@ -173,16 +162,15 @@ def main(argv):
         return 2
     first = pathlib.Path(argv[1])
     die = model.load_die(((first / "die_trim.json") if (first / "die_trim.json").exists() else (first / "die_corner.json")).read_text())
-    front, skew, comparator, seconds = mismatch_offsets(first)
+    front, comparator, seconds = mismatch_offsets(first)
     front_lsb = offset_lsb(die, front)
     print(f"mismatch at 27 C and 1.8 V, seeds {SEEDS.start} to {SEEDS.stop - 1} against no mismatch ({seconds:.0f} CPU s):")
     print(f"  front end held output at zero: sigma {front.std(ddof=1) * 1e3:.3f} mV, {front_lsb.std(ddof=1):.2f} LSB "
           f"(mean {front_lsb.mean():+.2f}, {front_lsb.min():+.2f} to {front_lsb.max():+.2f} LSB)")
     print("  per seed (LSB): " + " ".join(f"{value:+.2f}" for value in front_lsb))
-    print(f"  step skew: sigma {skew.std(ddof=1) * 1e3:.3f} ps, mean {skew.mean() * 1e3:+.3f} ps")
     top = comparator / die.lsb_volts
     print(f"  comparator threshold less CDAC sampling offset: sigma {top.std(ddof=1):.3f} LSB, mean {top.mean():+.3f} LSB")
-    sigmas = front.std(ddof=1), skew.std(ddof=1), comparator.std(ddof=1)
+    sigmas = front.std(ddof=1), comparator.std(ddof=1)
     for folder in argv[1:]:
         figures = run(folder, *sigmas)
         print(f"{folder}: {figures['dies']} dies, seed {SEED}")

@@ -247,7 +247,7 @@ def test_cint_between_and_beyond_the_simulated_codes():
 def test_monte_carlo_of_an_ideal_die(tmp_path):
     from alctac import model_mc
     (tmp_path / "die_corner.json").write_text(ideal_die().to_json())
-    figures = model_mc.run(tmp_path, front_sigma=0.0, skew_sigma=0.0, comparator_sigma=0.0, dies=20)
+    figures = model_mc.run(tmp_path, front_sigma=0.0, comparator_sigma=0.0, dies=20)
     assert figures["yield_pct"] == 100.0 and figures["rejected"] == 0
     assert figures["precision_lsb"][1] < 1e-9
     assert abs(figures["offset_mean_lsb"]) < 1.5
@@ -257,14 +257,11 @@ def test_monte_carlo_offsets_spread_and_clip(tmp_path):
     # a 40 LSB offset sigma at the held output exceeds the offset trim on many dies
     from alctac import model_mc
     (tmp_path / "die_corner.json").write_text(ideal_die().to_json())
-    figures = model_mc.run(tmp_path, front_sigma=40 * LSB_V, skew_sigma=0.0, comparator_sigma=0.0, dies=200)
+    figures = model_mc.run(tmp_path, front_sigma=40 * LSB_V, comparator_sigma=0.0, dies=200)
     assert 35 < figures["offset_sigma_lsb"] < 45
     assert figures["rejected"] > 20
-    # the same spread through the step skew: 40 LSB of 20 ps
-    figures = model_mc.run(tmp_path, front_sigma=0.0, skew_sigma=0.8, comparator_sigma=0.0, dies=200)
-    assert 35 < figures["offset_sigma_lsb"] < 45
-    # and through the comparator threshold, which lowers the code
-    figures = model_mc.run(tmp_path, front_sigma=0.0, skew_sigma=0.0, comparator_sigma=40 * LSB_V, dies=200)
+    # the same spread through the comparator threshold
+    figures = model_mc.run(tmp_path, front_sigma=0.0, comparator_sigma=40 * LSB_V, dies=200)
     assert 35 < figures["offset_sigma_lsb"] < 45
 
 
@@ -272,39 +269,27 @@ def test_monte_carlo_offsets_follow_their_sign():
     from alctac import model_mc
     rng = np.random.default_rng(1)
     die = ideal_die()
-    raised = model_mc.draw(die, rng, 3 * LSB_V, 0.0, 0.0)
-    later = model_mc.draw(die, rng, 0.0, 0.1, 0.0)
-    higher = model_mc.draw(die, rng, 0.0, 0.0, 2 * LSB_V)
+    raised = model_mc.draw(die, rng, 3 * LSB_V, 0.0)
+    higher = model_mc.draw(die, rng, 0.0, 2 * LSB_V)
     base = die.analog_code(0.0, 16, 0)
     assert raised.analog_code(0.0, 16, 0) - base == pytest.approx(3.0, abs=0.05)
-    assert later.analog_code(0.0, 16, 0) - base == pytest.approx(5.0, abs=0.05)
     assert higher.analog_code(0.0, 16, 0) - base == pytest.approx(-2.0, abs=0.05)
     assert model_mc.offset_lsb(die, 3 * LSB_V) == pytest.approx(3.0, rel=1e-9)
 
 
-def test_zero_interval_deck():
-    from alctac import model_mc
-    deck = (model_bench.ROOT / "benches" / "model_integrator.sp").read_text()
-    zero = model_mc.zero_interval_only(deck)
-    assert "set leads = ( 0 )" in zero and "set late = (  )" in zero and "set codes = (  )" in zero
-    with pytest.raises(ReadingError):
-        model_mc.zero_interval_only(deck.replace("set late", "set later"))
-
-
 def test_mismatch_offsets_against_the_nominal_run():
     from alctac import model_mc
-    def results(held, skew, threshold):
-        return {("model_integrator", 1): {"sweep": {(16, 0.0): (1e-15, held)}},
-                ("model_timing", 1): {"step_hs_4": 1e-9, "step_ls_4": 1e-9 + skew},
+    def results(held, threshold):
+        return {("model_offset", 1): {"sweep": {(16, 0.0): (1e-15, held)}},
                 ("model_comparator", 1): {"threshold": threshold}, ("model_cdac", 1): {"top_00": 3e-4}}
-    assert model_mc.read_offsets(results(0.01, 2e-12, 1e-3), 1) == pytest.approx((0.01, 0.002, 7e-4))
-    broken = results(0.01, 2e-12, 1e-3)
-    broken[("model_integrator", 1)]["sweep"][(16, 0.6)] = (1e-15, 0.1)
+    assert model_mc.read_offsets(results(0.01, 1e-3), 1) == pytest.approx((0.01, 7e-4))
+    broken = results(0.01, 1e-3)
+    broken[("model_offset", 1)]["sweep"][(16, 0.6)] = (1e-15, 0.1)
     with pytest.raises(ReadingError):
         model_mc.read_offsets(broken, 1)
-    for bench in ("model_comparator", "model_cdac", "model_timing"):
+    for bench in ("model_comparator", "model_cdac", "model_offset"):
         with pytest.raises(ReadingError):
-            model_mc.read_offsets(results(0.01, 2e-12, 1e-3) | {(bench, 1): {}}, 1)
+            model_mc.read_offsets(results(0.01, 1e-3) | {(bench, 1): {}}, 1)
 
 
 # ------------------------------------------------------------------------------
