@@ -635,10 +635,14 @@ with `signoff sim`, with the drawn blocks extracted.
     The model's offset sigma (2.3 to 3.6 LSB) came from the Gm cell and
     comparator decks with 0.5 LSB typed for the OTA, CMFB, bias and level
     shifters, while ten samples of the whole circuit gave trim offsets with
-    a sigma of 6.9 LSB (Mismatch, section 1). The offset of each model die
-    is now drawn from the zero-interval run of the integrator deck, which
-    holds the whole front end, with the timing, CDAC and comparator decks,
-    at each of 20 mismatch seeds. The typed budget is gone. The model's
-    offset sigma is now 4.1 to 4.4 LSB, and every die still trims within
-    -16 to +15 (1000 dies a corner, model). The rest of the gap to the
-    whole circuit is not explained and is left open.
+    a sigma of 6.9 LSB (Mismatch, section 1). Drawn from the zero-interval
+    run of the integrator deck at 20 mismatch seeds, with the timing skew,
+    the sigma only rose to 4.1 to 4.4 LSB, because the integrator deck
+    drives the level shifters from kit buffers and not from the timing
+    block. The offset is now drawn from a zero-interval deck of the whole
+    front end with its own timing block (benches/model_offset.sp), whose
+    held-output sigma is 7.39 LSB against 3.90 LSB, and the CDAC and
+    comparator decks. The typed budget is gone. The model now gives an
+    offset sigma of 7.0 to 7.7 LSB, and 2.4 to 4.2 % of its dies fall
+    outside the offset range of -16 to +15 (1000 dies a corner, model), so
+    the earlier yield of 100 % did not hold.

@@ -244,61 +244,64 @@ bench runs of section 3 fitted (build/model/CORNER, the folders that ``make
 model-corners`` writes). Each die gets an offset, a CDAC draw and the noise
 of equation (5), and the same draw is used for its 27 C die, which the
 production trim trims, and for its corner die, which converts. The run below
-was made on commit 18009d0 with the four folders of section 3, the
-mismatch decks two at a time.
+was made on commit 9051a3d with the four folders of section 3, the mismatch
+decks two at a time.
 
 The offset is drawn from the kit's mismatch through the whole front end. At
-27 C and 1.8 V on the tt process, with the header of the tt run, the
-zero-interval run of benches/model_integrator.sp (bias, level shifters, Gm
-cell, OTA, CMFB, trim bank, CDAC and comparator as load), the timing deck,
-the CDAC deck and the comparator deck are run once without mismatch and
-once for each of seeds 1 to 20 (84 runs, 406 CPU s). Each deck draws its own
-mismatch, so a seed is not one die across the decks, and only the spread of
-each figure against the run without mismatch is used. The table below gives
-those spreads (model, from schematic and extracted blocks).
+27 C and 1.8 V on the tt process, with the header of the tt run,
+benches/model_offset.sp (both edges at once through the timing block, the
+level shifters, Gm cell, OTA, CMFB, trim bank and bias, with the CDAC and
+comparator as load), the CDAC deck and the comparator deck are run once
+without mismatch and once for each of seeds 1 to 20 (63 runs, 380 CPU s).
+Each deck draws its own mismatch, so a seed is not one die across the
+decks, and only the spread of each figure against the run without mismatch
+is used. The table below gives those spreads (model, from schematic and
+extracted blocks).
 
 ======================================================  ==============  ===========
 Source                                                  Sigma           Sigma (LSB)
 ======================================================  ==============  ===========
-Held output at the zero interval (whole front end)      24.2 mV         3.90
-Step skew of the timing block                           25.0 ps         1.25
+Held output at the zero interval (whole front end)      45.9 mV         7.39
 Comparator threshold less the CDAC's sampling offset    1.50 mV         0.24
 ======================================================  ==============  ===========
 
-The LSB of the held output is taken at trim code 16 before the trim, and
-that of the skew is 20 ps. Each model die draws the three as independent
-normal figures with these sigmas and zero mean. Nothing is typed for any
-block any more. The CDAC units get the kit's MIM mismatch (0.235 % for
-one 2 um unit). The seed of the die draws is 20261222, and 1000 dies were
-drawn at each corner. The table below gives the results (model).
+The LSB of the held output is taken at trim code 16 before the trim. Each
+model die draws the two as independent normal figures with these sigmas and
+zero mean, and nothing is typed for any block. The CDAC units get the kit's
+MIM mismatch (0.235 % for one 2 um unit). The seed of the die draws is
+20261222, and 1000 dies were drawn at each corner. The table below gives the
+results (model), with the offset range of the production trim, -16 to +15.
 
 =========  ==============  ===============  ========  =======  ===============  ============
 Corner     Offset before   trim_offset      Rejected  Clipped  Trimmed LSB      Precision at
            trim, sigma     sigma, range     by trim   at       error (%)        2 ns, worst
            (LSB)                                      2.4 ns                    (LSB rms)
 =========  ==============  ===============  ========  =======  ===============  ============
-tt         4.24            4.26, -13 to 13  0         0        -1.19 to +1.11   0.421
-slow_hot   4.09            4.16, -13 to 12  0         0        +5.98 to +6.20   0.499
-slow_cold  4.09            4.16, -13 to 12  0         0        -0.05 to +0.16   0.489
-fast_cold  4.44            4.36, -13 to 13  0         0        -3.75 to -2.16   0.361
+tt         7.03            6.57, -16 to 15  24        0        -1.20 to +1.11   0.423
+slow_hot   7.04            6.54, -16 to 15  24        0        +5.97 to +6.17   0.500
+slow_cold  7.04            6.54, -16 to 15  24        0        -0.05 to +0.13   0.490
+fast_cold  7.67            6.87, -16 to 15  42        0        -3.74 to -2.19   0.360
 =========  ==============  ===============  ========  =======  ===============  ============
 
 The offset is given in codes at trim code 16 before the trim, so it scales
-with the pre-trim LSB of each process. Every one of the 1000 dies of every
-corner trims within the offset range of the production trim and converts
--2.4 and +2.4 ns without clipping (model). This yield rests on an offset
-sigma of 4.1 to 4.4 LSB, and the model still understates the whole circuit:
-the trim offsets of the ten samples of the whole circuit on transistors in
-Mismatch, section 1 (at ss) are -12, -6, -3, +5, +9, -4, +2,
-+3, +10 and -1, a sigma of 6.9 LSB, against 4.2 for the model's trim
-offsets. The same mismatch decks on the ss process at 27 C (header of the
-slow_hot run, seeds 1 to 10, without the CDAC deck) gave trim offsets with a
-sigma of 3.2 LSB. The cause of the difference has not been found. The
-decks here do not hold the SAR search itself (comparator kickback and the
-bottom-plate drivers while bits switch), and they take only the skew of the
-timing block's steps at half swing, not the shape of each edge into its
-level shifter. With a normal sigma of 6.9 LSB, about 2 % of dies would
-fall outside an offset range of -16 to +15.
+with the pre-trim LSB of each process. The trim rejects 2.4 % of the dies
+at tt and on the slow process and 4.2 % on the fast process, because their
+offset lies outside the offset range, and no die that trims clips at
+-2.4 or +2.4 ns, a yield of 97.6 and 95.8 % (model). The trim offsets of
+the ten samples of the whole circuit on transistors in Mismatch, section 1
+(at ss), are -12, -6, -3, +5, +9, -4, +2, +3, +10 and -1, a sigma of
+6.9 LSB, which the model's spread now matches. The range is read from the
+production trim, so a wider offset section changes this yield when the
+Monte Carlo is run again.
+
+Most of the spread comes from the timing block. The zero-interval run of
+the integrator deck, whose steps come from kit buffers at the same instant,
+gave a held-output sigma of 24.2 mV (3.90 LSB) over the same seeds, and the
+timing deck a step skew of 25.0 ps sigma (1.25 LSB), 25 mV together
+(commit 18009d0, which drew the offset from those). benches/frontend.sp cut
+to its zero interval, which also drives the front end from the timing
+block, gave 47.2 mV over the same seeds in a scratch run. The part of the
+timing block that adds the rest has not been isolated.
 
 The precision excludes quantization. It rests on the typed noise of the Gm
 cell, the OTA and the comparator (section 2), with the kT/C of the
