@@ -300,8 +300,11 @@ gave a held-output sigma of 24.2 mV (3.90 LSB) over the same seeds, and the
 timing deck a step skew of 25.0 ps sigma (1.25 LSB), 25 mV together
 (commit 18009d0, which drew the offset from those). benches/frontend.sp cut
 to its zero interval, which also drives the front end from the timing
-block, gave 47.2 mV over the same seeds in a scratch run. The part of the
-timing block that adds the rest has not been isolated.
+block, gave 47.2 mV over the same seeds in a scratch run. In that run the
+held offset follows the charge of the Gm cell (correlation 0.997), and the
+skew of the two steps at half swing (16 ps sigma) explains only part of it
+(correlation 0.46). The part of the timing block that adds the rest has not
+been isolated.
 
 The precision excludes quantization. It rests on the typed noise of the Gm
 cell, the OTA and the comparator (section 2), with the kT/C of the
