@@ -77,21 +77,35 @@ def trim_bench():
 
 
 NOMINAL_CINT = 12
+# The window ends 6.7 ns after the first edge at tt (timing bench), so this
+# second edge comes 3 ns after it.
+LATE_NS = 9.7
+
+
+def show_events(pairs, events):
+    for (hs, ls), event in zip(pairs + [(None, None)] * len(events), events):
+        print(f"  hs {hs if hs is None else f'{hs:.1f} ns'}, ls {ls if ls is None else f'{ls:.1f} ns'}: {event[0]} {event[1] if event[1] is not None else ''}")
 
 
 def abnormal():
-    """Simultaneous edges, a lone hs edge, a lone ls edge and a normal pair, at 4 MS/s."""
+    """Simultaneous edges, a lone hs edge, a lone ls edge and a normal pair, at 4 MS/s.
+    Then, in a run of their own, two pairs whose second edge comes after the window end."""
     starts = [FIRST_EDGE_NS + index * PERIOD_NS for index in range(4)]
     pairs = [(starts[0], starts[0]), (starts[1], None), (None, starts[2]), (starts[3], starts[3] + 1.0)]
     tester = NgspiceTester(folder() / "abnormal")
     events = tester.events(pairs, NOMINAL_CINT, 0)
-    for (hs, ls), event in zip(pairs + [(None, None)] * len(events), events):
-        print(f"  hs {hs if hs is None else f'{hs:.1f} ns'}, ls {ls if ls is None else f'{ls:.1f} ns'}: {event[0]} {event[1] if event[1] is not None else ''}")
-    report_time([tester], len(pairs))
+    show_events(pairs, events)
+    late_pairs = [(starts[0], starts[0] + LATE_NS), (starts[1] + LATE_NS, starts[1])]
+    late_events = tester.events(late_pairs, NOMINAL_CINT, 0)
+    show_events(late_pairs, late_events)
+    report_time([tester], len(pairs) + len(late_pairs))
     kinds = print_counts(events)
     print(f"order_errors = {sum(a != b for a, b in zip(kinds, ['valid', 'lost', 'lost', 'valid'])) + abs(len(kinds) - 4)}")
     if events and events[0][0] == "valid":
         print(f"simultaneous_offset_lsb = {events[0][1] - ZERO_CODE}")
+    late_kinds = [kind for kind, _ in late_events]
+    print(f"late_valid_count = {late_kinds.count('valid')}")
+    print(f"late_lost_count = {late_kinds.count('lost')}")
 
 
 def print_counts(events):

@@ -6,9 +6,14 @@
 * ------------------------------------------------------------------------------
 .param code = 12
 .param lead = 1n
+.param window = 6.7n
 vdd   vdd 0 {vdd}
-vhs   hs_src 0 pulse(0 {vdd} 10n 50p 50p 100n 200n)
-vls   ls_src 0 pulse(0 {vdd} {10n + lead} 50p 50p 100n 200n)
+.param late = 3n
+* A pair, then from 110 ns an hs edge whose ls edge comes 3 ns after the
+* window end (6.7 ns at tt), and must not be captured
+vhs   hs_src 0 pwl(0 0 10n 0 10.05n {vdd} 50n {vdd} 50.05n 0 110n 0 110.05n {vdd} 140n {vdd} 140.05n 0)
+vls   ls_src 0 pwl(0 0 {10n + lead} 0 {10.05n + lead} {vdd} 50n {vdd} 50.05n 0
++                  {110n + window + late} 0 {110.05n + window + late} {vdd} 140n {vdd} 140.05n 0)
 rhs   hs_src hs_edge 50
 rls   ls_src ls_edge 50
 varm  arm_src 0 pwl(0 0 5n 0 5.05n {vdd} 60n {vdd} 60.05n 0 80n 0 80.05n {vdd})
@@ -39,7 +44,7 @@ xl6  win_done 0 0 vdd vdd l6  sky130_fd_sc_hd__inv_1
 xl7  cap_hs   0 0 vdd vdd l7  sky130_fd_sc_hd__inv_1
 xl8  cap_ls   0 0 vdd vdd l8  sky130_fd_sc_hd__inv_1
 
-.tran 5p 100n
+.tran 5p 150n
 .meas tran release_ns trig v(hs_edge) val={vdd/2} rise=1 targ v(rst_int) val={vdd/2} fall=1
 .meas tran step_ns    trig v(hs_edge) val={vdd/2} rise=1 targ v(step_hs) val={vdd/2} rise=1
 .meas tran step_gap_ns trig v(rst_int) val={vdd/2} fall=1 targ v(step_hs) val={vdd/2} rise=1
@@ -47,6 +52,9 @@ xl8  cap_ls   0 0 vdd vdd l8  sky130_fd_sc_hd__inv_1
 .meas tran edge_ns trig v(hs_edge) val={vdd/2} rise=1 targ v(ls_edge) val={vdd/2} rise=1
 .meas tran window_ns  trig v(hs_edge) val={vdd/2} rise=1 targ v(stop) val={vdd/2} rise=1
 .meas tran done_fall_ns trig v(arm) val={vdd/2} fall=1 targ v(win_done) val={vdd/2} fall=1
+.meas tran late_window_ns trig v(hs_edge) val={vdd/2} rise=2 targ v(stop) val={vdd/2} rise=2
+.meas tran late_gap_ns trig v(stop) val={vdd/2} rise=2 targ v(ls_edge) val={vdd/2} rise=2
+.meas tran late_capture_v max v(cap_ls) from=115n to=150n
 .control
 run
 let k = 1e9

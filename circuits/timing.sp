@@ -14,8 +14,12 @@ xbuf_arm  arm     vss vss vdd vdd arm_i    sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Captures
 * ------------------------------------------------------------------------------
-xcap_hs   clk_hs vdd arm_i vss vss vdd vdd q_hs   sky130_fd_sc_hd__dfrtp_1
-xcap_ls   clk_ls vdd arm_i vss vss vdd vdd q_ls   sky130_fd_sc_hd__dfrtp_1
+* D is high only while the window runs or once the flop holds a capture, so
+* an edge after the window end clocks in nothing and the pair reads lost.
+xcap_hs   clk_hs d_hs arm_i vss vss vdd vdd q_hs  sky130_fd_sc_hd__dfrtp_1
+xcap_ls   clk_ls d_ls arm_i vss vss vdd vdd q_ls  sky130_fd_sc_hd__dfrtp_1
+xhold_hs  cap_hs win_open vss vss vdd vdd d_hs    sky130_fd_sc_hd__or2_1
+xhold_ls  cap_ls win_open vss vss vdd vdd d_ls    sky130_fd_sc_hd__or2_1
 * Each Q drives two equal buffers only. The release gates then load a buffer
 * output, so the first capture does not see the Miller load that the second
 * one misses, which would shorten every interval by about 35 ps.
@@ -143,6 +147,7 @@ xsense    rc     vss vss vdd vdd rc_n     sky130_fd_sc_hd__inv_1
 xend      rc_n   vss vss vdd vdd stop_i   sky130_fd_sc_hd__inv_2
 xstop     stop_i vss vss vdd vdd stop     sky130_fd_sc_hd__buf_2
 xdone     stop_i vss vss vdd vdd win_done sky130_fd_sc_hd__buf_1
+xopen     stop_i vss vss vdd vdd win_open sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * Wire estimates

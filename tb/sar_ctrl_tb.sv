@@ -24,6 +24,8 @@ module sar_ctrl_tb;
     logic       ls_edge = 1'b0;
     logic       cap_hs = 1'b0;
     logic       cap_ls = 1'b0;
+    logic       hs_clocked = 1'b0;
+    logic       ls_clocked = 1'b0;
     logic       win_done = 1'b0;
     logic       comp = 1'b0;
     logic [4:0] trim_offset = 5'd0;
@@ -61,8 +63,8 @@ module sar_ctrl_tb;
         .clk          (clk),
         .rst_n        (rst_n),
         .win_done     (win_done),
-        .cap_hs       (cap_hs),
-        .cap_ls       (cap_ls),
+        .hs_clocked   (hs_clocked),
+        .ls_clocked   (ls_clocked),
         .trim_offset  (trim_offset),
         .held_code    (held_code),
         .arm          (model_arm),
@@ -79,9 +81,12 @@ module sar_ctrl_tb;
     // ========================================================================
     // The captures are flops held clear while arm is low. The first capture
     // opens the window, and win_done stays high until the captures clear.
-    int  window_ps = 7000;
-    int  clear_ps  = 3000;
-    time hs_time, ls_time;
+    // Each flop's D is held high only until the window ends, so an edge after
+    // the window clocks in nothing. hs_clocked and ls_clocked mark the first
+    // clock of each flop while armed, whatever its D.
+    int   window_ps = 7000;
+    int   clear_ps  = 3000;
+    time  hs_time, ls_time;
 
     // An input edge that lands exactly on a clk edge races the flops in a
     // zero-delay simulation, so it is moved on by 1 ps.
@@ -92,30 +97,63 @@ module sar_ctrl_tb;
     endfunction
 
     always @(posedge hs_edge)
-        if (arm === 1'b1 && !cap_hs) begin
-            #(off_clock(CAPTURE_PS));
-            if (arm === 1'b1) begin
-                cap_hs  = 1'b1;
-                hs_time = $time;
+        if (arm === 1'b1 && !hs_clocked) begin
+            hs_clocked = 1'b1;
+            if (!win_done) begin
+                #(off_clock(CAPTURE_PS));
+                if (arm === 1'b1) begin
+                    cap_hs  = 1'b1;
+                    hs_time = $time;
+                end
             end
         end
 
     always @(posedge ls_edge)
-        if (arm === 1'b1 && !cap_ls) begin
-            #(off_clock(CAPTURE_PS));
-            if (arm === 1'b1) begin
-                cap_ls  = 1'b1;
-                ls_time = $time;
+        if (arm === 1'b1 && !ls_clocked) begin
+            ls_clocked = 1'b1;
+            if (!win_done) begin
+                #(off_clock(CAPTURE_PS));
+                if (arm === 1'b1) begin
+                    cap_ls  = 1'b1;
+                    ls_time = $time;
+                end
             end
         end
 
     always @(negedge arm) begin
         #(off_clock(RESET_PS));
         if (arm !== 1'b1) begin
-            cap_hs = 1'b0;
-            cap_ls = 1'b0;
+            cap_hs     = 1'b0;
+            cap_ls     = 1'b0;
+            hs_clocked = 1'b0;
+            ls_clocked = 1'b0;
         end
     end
+
+    // Expected events
+    // Every window that ends out of reset must give one valid if both flops
+    // were clocked by its end, or one lost, in the order of the windows.
+    // rst_n drops the windows still waiting for their event.
+    logic expected[$];
+    int   windows_both, windows_single;
+
+    task automatic window_ended;
+        if (rst_n === 1'b1) begin
+            expected.push_back(hs_clocked && ls_clocked);
+            if (hs_clocked && ls_clocked)
+                windows_both = windows_both + 1;
+            else
+                windows_single = windows_single + 1;
+        end
+    endtask
+
+    always @(negedge rst_n)
+        while (expected.size() > 0) begin
+            if (expected.pop_back())
+                windows_both = windows_both - 1;
+            else
+                windows_single = windows_single - 1;
+        end
 
     // Integrator in codes: 128 plus the interval in LSB, or full scale for
     // a lone edge. -1000 marks an integrator in reset or still integrating.
@@ -131,6 +169,7 @@ module sar_ctrl_tb;
                     held_code = 128 + window_ps / LSB_PS;
                 else
                     held_code = 128 - window_ps / LSB_PS;
+                window_ended();
                 win_done = 1'b1;
             end
             @(negedge (cap_hs | cap_ls));
@@ -197,21 +236,34 @@ module sar_ctrl_tb;
             valid_count = valid_count + 1;
         if (lost === 1'b1)
             lost_count = lost_count + 1;
+        if (valid === 1'b1 || lost === 1'b1) begin
+            if (expected.size() == 0)
+                fail($sformatf("valid %b lost %b with no window ended", valid, lost));
+            else if (expected.pop_front() !== (valid === 1'b1))
+                fail($sformatf("valid %b lost %b out of the order of the windows", valid, lost));
+        end
     end
 
     task automatic begin_case(input string name);
         case_name     = name;
         case_failures = 0;
-        valid_count   = 0;
-        lost_count    = 0;
+        valid_count    = 0;
+        lost_count     = 0;
+        windows_both   = 0;
+        windows_single = 0;
     endtask
 
-    // A count of -1 is not checked.
+    // Every case also counts one event for each window that ended.
     task automatic end_case(input int cases, input int valid_expected, input int lost_expected);
-        if (valid_expected >= 0 && valid_count != valid_expected)
+        if (valid_count != valid_expected)
             fail($sformatf("%0d valid, expected %0d", valid_count, valid_expected));
-        if (lost_expected >= 0 && lost_count != lost_expected)
+        if (lost_count != lost_expected)
             fail($sformatf("%0d lost, expected %0d", lost_count, lost_expected));
+        if (valid_count != windows_both || lost_count != windows_single)
+            fail($sformatf("%0d valid and %0d lost for %0d windows with both edges and %0d with one",
+                           valid_count, lost_count, windows_both, windows_single));
+        if (expected.size() != 0)
+            fail($sformatf("%0d windows ended with no valid or lost", expected.size()));
         $display("case %-24s %5d cases %5d valid %5d lost %5d failures", case_name, cases, valid_count,
                  lost_count, case_failures);
     endtask
@@ -395,7 +447,8 @@ module sar_ctrl_tb;
         end_case(32, 32, 0);
 
         // A lone edge, then the other edge after the window has ended, in
-        // 1.25 ns steps up to the sample
+        // 1.25 ns steps up to the sample. The window ends 7.3 ns after the
+        // first edge, so every one is lost.
         begin_case("late_second_edge");
         for (extra = 0; extra < 2; extra++)
             for (lead = 7500; lead <= 70000; lead += 1250) begin
@@ -416,7 +469,7 @@ module sar_ctrl_tb;
                 join
                 cycles(2 * SETTLED);
             end
-        end_case(102, -1, -1);
+        end_case(102, 0, 102);
 
         // An extra edge at every 10 ns of a conversion after a normal pair
         begin_case("edge_in_conversion");
@@ -439,7 +492,7 @@ module sar_ctrl_tb;
                 join
                 cycles(2 * SETTLED);
             end
-        end_case(72, -1, -1);
+        end_case(72, windows_both, windows_single);
 
         // Reset asserted at every cycle of a conversion
         begin_case("reset_in_conversion");
@@ -461,7 +514,7 @@ module sar_ctrl_tb;
                 fail($sformatf("code %0d after reset", code));
             convert(uniform(8, 248), 0, uniform(100, PERIOD_PS - 100));
         end
-        end_case(16, -1, -1);
+        end_case(16, windows_both, windows_single);
 
         // Two pairs closer than 250 ns, the second 40 to 240 ns after the first
         begin_case("fast_pairs");
@@ -475,7 +528,7 @@ module sar_ctrl_tb;
             pair(uniform(-120, 120) * LSB_PS);
             cycles(2 * SETTLED);
         end
-        end_case(21, -1, -1);
+        end_case(21, windows_both, windows_single);
 
         // Bursts of ten pairs at 4, 5, 6.7 and 10 MS/s
         for (spacing = 250000; spacing >= 100000; spacing -= 50000) begin
@@ -494,7 +547,7 @@ module sar_ctrl_tb;
             if (spacing == 250000)
                 end_case(20, 20, 0);
             else
-                end_case(20, -1, -1);
+                end_case(20, windows_both, windows_single);
         end
 
         begin_case("queued_conversions");

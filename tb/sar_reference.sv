@@ -8,8 +8,8 @@ module sar_reference (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       win_done,
-    input  logic       cap_hs,
-    input  logic       cap_ls,
+    input  logic       hs_clocked,
+    input  logic       ls_clocked,
     input  logic [4:0] trim_offset,
     input  int         held_code,
     output logic       arm,
@@ -25,10 +25,22 @@ module sar_reference (
     localparam int SAMPLING = 1;
     localparam int LAST_BIT = 9;
 
-    // Inputs as seen through two flops, and one cycle older
+    // win_done as seen through two flops, and one cycle older
     logic [2:0] window_seen;
-    logic [1:0] hs_seen;
-    logic [1:0] ls_seen;
+
+    // A window has both edges when both capture flops were clocked before it
+    // ended, whenever the captures reach the logic.
+    localparam time NEVER = 64'hFFFF_FFFF_FFFF_FFFF;
+    time hs_at  = NEVER;
+    time ls_at  = NEVER;
+    time end_at = NEVER;
+
+    always @(posedge hs_clocked) hs_at = $time;
+    always @(negedge hs_clocked) hs_at = NEVER;
+    always @(posedge ls_clocked) ls_at = $time;
+    always @(negedge ls_clocked) ls_at = NEVER;
+    always @(posedge win_done)   end_at = $time;
+    always @(negedge win_done)   end_at = NEVER;
 
     int   step;
     int   edges_since_sample;
@@ -41,8 +53,6 @@ module sar_reference (
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_seen        = 3'b000;
-            hs_seen            = 2'b00;
-            ls_seen            = 2'b00;
             step               = WAITING;
             edges_since_sample = 0;
             value              = 0;
@@ -64,7 +74,7 @@ module sar_reference (
             if (step == WAITING) begin
                 if (queued || window_end) begin
                     queued        = 1'b0;
-                    both_captured = hs_seen[1] && ls_seen[1];
+                    both_captured = hs_at < end_at && ls_at < end_at;
                     transfer      = 1'b1;
                     step          = SAMPLING;
                 end
@@ -107,8 +117,6 @@ module sar_reference (
             end
 
             window_seen = {window_seen[1:0], win_done};
-            hs_seen     = {hs_seen[0], cap_hs};
-            ls_seen     = {ls_seen[0], cap_ls};
         end
     end
 
