@@ -81,13 +81,13 @@ import math
 
 import numpy as np
 
-from . import LSB_PS, ZERO_CODE
+from . import LSB_PS, ZERO_CODE, trim
 from .figures import ReadingError
 
 BOLTZMANN = 1.380649e-23
 BITS = 8
-OFFSET_BITS = 5
-OFFSET_CENTRE = 16
+OFFSET_CENTRE = -trim.OFFSET_RANGE.start
+OFFSET_BITS = (len(trim.OFFSET_RANGE) - 1).bit_length()
 SAMPLE_WORD = 1 << (BITS - 1)
 RANGE_NS = 2.4
 STEP_NS = 0.0002
@@ -213,7 +213,7 @@ class Die:
 
     def drive(self, interval_ns, trim_cint, trim_offset, noise=0.0):
         """u of equation (4), in V at the top plates."""
-        if not 0 <= trim_cint <= 31 or not -16 <= trim_offset <= 15:
+        if trim_cint not in trim.CODES or trim_offset not in trim.OFFSET_RANGE:
             raise ValueError(f"trim_cint {trim_cint} or trim_offset {trim_offset} out of range")
         return (self.sample_gain * self.held(interval_ns, trim_cint) + self.sample_offset
                 + self.offset_shift(trim_offset) - self.threshold + noise)

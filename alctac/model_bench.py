@@ -197,7 +197,6 @@ INTEGRATOR_SMALL_NS = 0.4
 INTEGRATOR_HOLD_NS = 20.0
 HOLD_NS = 30.0
 CDAC_SWING_V = 0.4
-TOP_POINTS = 15
 
 # Noise that no block simulation here gives, from the budgets of the
 # architecture (LSB rms): Gm cell with its loads and the OTA over the window,
@@ -214,15 +213,18 @@ def need(figures, *names):
 
 
 def cdac_weights(figures):
-    """(weights of d0 to d7, weights of o0 to o4, sampling gain, sampling offset), in V at the top plates."""
-    top = need(figures, *[f"top_{index:02d}" for index in range(TOP_POINTS)])
-    steps = np.diff(top[:14])
-    # d7 and o4 fall, every other bit rises, and setting a bit lowers the top plates
-    changes = [-1, 1, 1, 1, 1, 1, 1, 1, -1, 1, 1, 1, 1]
+    """(weights of d0 to d7, weights of the offset bits from o0, sampling gain, sampling offset), in V at the top plates."""
+    points = 2 + model.BITS + model.OFFSET_BITS
+    top = need(figures, *[f"top_{index:02d}" for index in range(points)])
+    if f"top_{points:02d}" in figures:
+        raise ReadingError(f"the CDAC deck gives more than the {points} top-plate levels of {model.OFFSET_BITS} offset bits")
+    steps = np.diff(top[:-1])
+    # the top data and offset bits fall, every other bit rises, and setting a bit lowers the top plates
+    changes = [-1] + [1] * (model.BITS - 1) + [-1] + [1] * (model.OFFSET_BITS - 1)
     weights = [-step / change for step, change in zip(steps, changes)]
-    bits = weights[:8][::-1]
-    offsets = weights[8:][::-1]
-    return bits, offsets, (top[14] - top[0]) / CDAC_SWING_V, top[0]
+    bits = weights[:model.BITS][::-1]
+    offsets = weights[model.BITS:][::-1]
+    return bits, offsets, (top[-1] - top[0]) / CDAC_SWING_V, top[0]
 
 
 def side_weights(values, capacitors, side):

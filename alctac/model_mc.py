@@ -34,7 +34,7 @@ UNDRAWN_LSB = 0.5
 # 2 um x 2 um units
 MIM_SIGMA = 4.7e-3 / 2.0
 UNITS = (1, 2, 4, 1, 2, 4, 8, 16)
-OFFSET_UNITS = (1, 2, 4, 8, 16)
+OFFSET_UNITS = tuple(2 ** bit for bit in range(model.OFFSET_BITS))
 EDGE_NS = 2.4
 NOISE_DRAWS = 2000
 

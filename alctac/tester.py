@@ -93,7 +93,7 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
 
     options adds a .options line, and held also writes the integrator outputs to held.txt.
     """
-    if not 0 <= trim_cint <= 31 or not -16 <= trim_offset <= 15:
+    if not 0 <= trim_cint <= 31 or not -32 <= trim_offset <= 31:
         raise ValueError(f"trim_cint {trim_cint} or trim_offset {trim_offset} out of range")
     pairs = pairs if pairs is not None else edge_times(intervals_ns)
     last = max(time for pair in pairs for time in pair if time is not None)
@@ -127,10 +127,10 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
         "",
         "* Static trim inputs through 50 ohm",
     ]
-    for name, value in (("trim_cint", trim_cint), ("trim_offset", trim_offset & 31)):
-        for bit, level in enumerate(bits(value, 5)):
+    for name, value, width in (("trim_cint", trim_cint, 5), ("trim_offset", trim_offset & 63, 6)):
+        for bit, level in enumerate(bits(value, width)):
             lines += [f"v{name}{bit} {name}{bit}_src 0 {{{level} * vdd}}", f"r{name}{bit} {name}{bit}_src {name}{bit} 50"]
-    pins = " ".join([f"trim_cint{bit}" for bit in range(5)] + [f"trim_offset{bit}" for bit in range(5)])
+    pins = " ".join([f"trim_cint{bit}" for bit in range(5)] + [f"trim_offset{bit}" for bit in range(6)])
     outputs = " ".join([f"code{bit}" for bit in range(CODE_BITS)] + ["valid", "lost"])
     lines += [
         "",

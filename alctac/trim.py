@@ -17,7 +17,7 @@ from .figures import ReadingError
 TRIM_INTERVAL_NS = 1.6
 START_CODE = 16
 CODES = range(32)
-OFFSET_RANGE = range(-16, 16)
+OFFSET_RANGE = range(-32, 32)
 LSB_TOLERANCE = 0.02
 
 # Trim bank: fixed part and unit step, as fractions of the nominal Cint

@@ -30,7 +30,7 @@ rinp     inp_src  inp 1k
 rinn     inn_src  inn 1k
 
 * ------------------------------------------------------------------------------
-* Control: sampling word 1000 0000 and offset 1 0000, MSB cleared after
+* Control: sampling word 1000 0000 and offset 10 0000, MSB cleared after
 * ------------------------------------------------------------------------------
 vtransfer tr_src  0 pwl(0 {vdd} 40n {vdd} 40.05n 0 100n 0 100.05n {vdd} 140n {vdd} 140.05n 0)
 vd7       d7_src  0 pwl(0 {vdd} 60n {vdd} 60.05n 0 100n 0 100.05n {vdd} 160n {vdd} 160.05n 0)
@@ -44,7 +44,8 @@ rd3       0 d3 50
 rd2       0 d2 50
 rd1       0 d1 50
 rd0       0 d0 50
-ro4       high o4 50
+ro5       high o5 50
+ro4       0 o4 50
 ro3       0 o3 50
 ro2       0 o2 50
 ro1       0 o1 50
@@ -52,7 +53,7 @@ ro0       0 o0 50
 
 * comparator as the load of the top plates, strobe off
 xcmp     vdd 0 topp topn 0 0 cmp_p cmp_n  comparator
-xcdac    vdd 0 vref inp inn transfer d7 d6 d5 d4 d3 d2 d1 d0 o4 o3 o2 o1 o0 topp topn  cdac
+xcdac    vdd 0 vref inp inn transfer d7 d6 d5 d4 d3 d2 d1 d0 o5 o4 o3 o2 o1 o0 topp topn  cdac
 cwtopp   topp 0 5f   $ wire estimate
 cwtopn   topn 0 5f   $ wire estimate
 

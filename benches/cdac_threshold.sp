@@ -51,13 +51,14 @@ vd0       d0      0 pwl(0 0 50n 0 50.05n {b0*vdd})
 vclk      clk     0 pwl(0 {vdd} 60n {vdd} 60.05n 0)
 vhigh     high    0 {vdd}
 rtransfer tr_src  transfer 50
-ro4       high o4 50
+ro5       high o5 50
+ro4       0 o4 50
 ro3       0 o3 50
 ro2       0 o2 50
 ro1       0 o1 50
 ro0       0 o0 50
 
-xcdac    vdd 0 vref inp inn transfer d7 d6 d5 d4 d3 d2 d1 d0 o4 o3 o2 o1 o0 topp topn  cdac
+xcdac    vdd 0 vref inp inn transfer d7 d6 d5 d4 d3 d2 d1 d0 o5 o4 o3 o2 o1 o0 topp topn  cdac
 xcmp     vdd 0 topp topn clk high cmp_p cmp_n  comparator
 cwtopp   topp 0 5f   $ wire estimate
 cwtopn   topn 0 5f   $ wire estimate

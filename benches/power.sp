@@ -62,7 +62,7 @@ rto   low_src  to  50
 * ------------------------------------------------------------------------------
 * Macro and output loads
 * ------------------------------------------------------------------------------
-xdut vdd 0 vref ibias clk rst_n hs_edge ls_edge tc0 tc1 tc2 tc3 tc4 to to to to to
+xdut vdd 0 vref ibias clk rst_n hs_edge ls_edge tc0 tc1 tc2 tc3 tc4 to to to to to to
 + code0 code1 code2 code3 code4 code5 code6 code7 valid lost alctac
 xl0 code0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1
 xl1 code1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1

@@ -43,12 +43,13 @@ vtrim2   trim2_src 0       pwl(0 0 1000n 0 1000.05n {vdd})
 vtrim0   trim0_src 0       pwl(0 0 1000n 0 1000.05n {vdd})
 rtrim2   trim2_src trim2   50
 rtrim0   trim0_src trim0   50
+rtrim5   trim5     0       50
 rtrim4   trim4     0       50
 rtrim3   trim3     0       50
 rtrim1   trim1     0       50
 
 * ---- analog SAR -------------------------------------------------------------
-xcdac    vdd 0 vref inp inn transfer d7 d6 d5 d4 d3 d2 d1 d0 o4 o3 o2 o1 o0
+xcdac    vdd 0 vref inp inn transfer d7 d6 d5 d4 d3 d2 d1 d0 o5 o4 o3 o2 o1 o0
 +        topp topn cdac
 xcomp    vdd 0 topp topn clk strobe_en compp compn comparator
 xloadp   compp    0 0 vdd vdd loadp     sky130_fd_sc_hd__inv_1
@@ -62,14 +63,14 @@ xloadn   compn    0 0 vdd vdd loadn     sky130_fd_sc_hd__inv_1
 + input_load=1f t_rise=20p t_fall=20p
 .model sarlogic d_cosim simulation="ivlng" sim_args=["build/rtl/sar_ctrl.vvp"] delay=20p
 
-ain  [clk rst_n win_done cap_hs cap_ls compp trim4 trim3 trim2 trim1 trim0]
-+    [clk_d rst_d win_d hs_d ls_d comp_d t4_d t3_d t2_d t1_d t0_d] tologic
-alogic [clk_d rst_d win_d hs_d ls_d comp_d t4_d t3_d t2_d t1_d t0_d]
-+    [arm_d tr_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d
+ain  [clk rst_n win_done cap_hs cap_ls compp trim5 trim4 trim3 trim2 trim1 trim0]
++    [clk_d rst_d win_d hs_d ls_d comp_d t5_d t4_d t3_d t2_d t1_d t0_d] tologic
+alogic [clk_d rst_d win_d hs_d ls_d comp_d t5_d t4_d t3_d t2_d t1_d t0_d]
++    [arm_d tr_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o5_d o4_d o3_d o2_d o1_d o0_d
 +    en_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d valid_d lost_d] sarlogic
-aout [arm_d tr_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d
+aout [arm_d tr_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o5_d o4_d o3_d o2_d o1_d o0_d
 +    en_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d valid_d lost_d]
-+    [arm transfer d7 d6 d5 d4 d3 d2 d1 d0 o4 o3 o2 o1 o0
++    [arm transfer d7 d6 d5 d4 d3 d2 d1 d0 o5 o4 o3 o2 o1 o0
 +    strobe_en code7 code6 code5 code4 code3 code2 code1 code0 valid lost] toanalog
 
 * ---- output loads -----------------------------------------------------------

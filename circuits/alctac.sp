@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 .subckt alctac vdd vss vref ibias clk rst_n hs_edge ls_edge
 + trim_cint0 trim_cint1 trim_cint2 trim_cint3 trim_cint4
-+ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4
++ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
 + code0 code1 code2 code3 code4 code5 code6 code7 valid lost
 
 * ------------------------------------------------------------------------------
@@ -23,7 +23,7 @@ xint    vdd vss vgp vgn outp outn v_vg v_cm rst_int
 * Converter
 * ------------------------------------------------------------------------------
 xcdac   vdd vss vref outp outn transfer dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+       off4 off3 off2 off1 off0 topp topn  cdac
++       off5 off4 off3 off2 off1 off0 topp topn  cdac
 xclk    clk vss vss vdd vdd clk_i  sky130_fd_sc_hd__clkbuf_2
 xcmp    vdd vss topp topn clk_i strobe_en comp_p comp_n  comparator
 
@@ -32,17 +32,17 @@ xcmp    vdd vss topp topn clk_i strobe_en comp_p comp_n  comparator
 * ------------------------------------------------------------------------------
 xrst    rst_n vss vss vdd vdd rst_i  sky130_fd_sc_hd__buf_1
 ain     [clk_i rst_i win_done cap_hs cap_ls comp_p
-+        trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0]
-+       [d_clk d_rst d_win d_hs d_ls d_comp d_to4 d_to3 d_to2 d_to1 d_to0]  to_logic
-asar    [d_clk d_rst d_win d_hs d_ls d_comp d_to4 d_to3 d_to2 d_to1 d_to0]
++        trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0]
++       [d_clk d_rst d_win d_hs d_ls d_comp d_to5 d_to4 d_to3 d_to2 d_to1 d_to0]  to_logic
+asar    [d_clk d_rst d_win d_hs d_ls d_comp d_to5 d_to4 d_to3 d_to2 d_to1 d_to0]
 +       [d_arm d_transfer d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
-+        d_off4 d_off3 d_off2 d_off1 d_off0 d_strobe_en d_code7 d_code6 d_code5 d_code4
++        d_off5 d_off4 d_off3 d_off2 d_off1 d_off0 d_strobe_en d_code7 d_code6 d_code5 d_code4
 +        d_code3 d_code2 d_code1 d_code0 d_valid d_lost]  sar_cosim
 aout    [d_arm d_transfer d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
-+        d_off4 d_off3 d_off2 d_off1 d_off0 d_strobe_en d_code7 d_code6 d_code5 d_code4
++        d_off5 d_off4 d_off3 d_off2 d_off1 d_off0 d_strobe_en d_code7 d_code6 d_code5 d_code4
 +        d_code3 d_code2 d_code1 d_code0 d_valid d_lost]
 +       [arm transfer dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+        off4 off3 off2 off1 off0 strobe_en lcode7 lcode6 lcode5 lcode4
++        off5 off4 off3 off2 off1 off0 strobe_en lcode7 lcode6 lcode5 lcode4
 +        lcode3 lcode2 lcode1 lcode0 lvalid llost]  to_analog
 
 * Bridge edges are set here, since the XSPICE defaults are 1 ns. One input

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt cdac vdd vss vref inp inn transfer d7 d6 d5 d4 d3 d2 d1 d0
-+ o4 o3 o2 o1 o0 topp topn
++ o5 o4 o3 o2 o1 o0 topp topn
 
 * ---- control buffers -------------------------------------------------------
 xbuftr     transfer        vss vss vdd vdd trn      sky130_fd_sc_hd__buf_2
@@ -19,6 +19,8 @@ xbufd0     d0              vss vss vdd vdd bd0      sky130_fd_sc_hd__buf_1
 
 * The offset section switches after the transfer gates have opened, so
 * its step stays on the sampled top plates.
+xbufo5     o5              vss vss vdd vdd ob5      sky130_fd_sc_hd__buf_1
+xdlyo5     ob5             vss vss vdd vdd bo5      sky130_fd_sc_hd__dlygate4sd1_1
 xbufo4     o4              vss vss vdd vdd ob4      sky130_fd_sc_hd__buf_1
 xdlyo4     ob4             vss vss vdd vdd bo4      sky130_fd_sc_hd__dlygate4sd1_1
 xbufo3     o3              vss vss vdd vdd ob3      sky130_fd_sc_hd__buf_1
@@ -39,6 +41,7 @@ xinvd3     bd3             vss vss vdd vdd bd3_b    sky130_fd_sc_hd__inv_1
 xinvd2     bd2             vss vss vdd vdd bd2_b    sky130_fd_sc_hd__inv_1
 xinvd1     bd1             vss vss vdd vdd bd1_b    sky130_fd_sc_hd__inv_1
 xinvd0     bd0             vss vss vdd vdd bd0_b    sky130_fd_sc_hd__inv_1
+xinvo5     bo5             vss vss vdd vdd bo5_b    sky130_fd_sc_hd__inv_1
 xinvo4     bo4             vss vss vdd vdd bo4_b    sky130_fd_sc_hd__inv_1
 xinvo3     bo3             vss vss vdd vdd bo3_b    sky130_fd_sc_hd__inv_1
 xinvo2     bo2             vss vss vdd vdd bo2_b    sky130_fd_sc_hd__inv_1
@@ -83,6 +86,8 @@ xdpd1p     botpd1  bd1     vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xdnd1p     botpd1  bd1     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 2 units
 xdpd0p     botpd0  bd0     vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 1 unit
 xdnd0p     botpd0  bd0     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 1 unit
+xdpo5p     botpo5  bo5     vref    vref  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 4 top-plate units
+xdno5p     botpo5  bo5     vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 4 top-plate units
 xdpo4p     botpo4  bo4     vref    vref  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 16 units
 xdno4p     botpo4  bo4     vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 16 units
 xdpo3p     botpo3  bo3     vref    vref  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 8 units
@@ -111,6 +116,8 @@ xdpd1n     botnd1  bd1_b   vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xdnd1n     botnd1  bd1_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 2 units
 xdpd0n     botnd0  bd0_b   vref    vref  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 1 unit
 xdnd0n     botnd0  bd0_b   vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 1 unit
+xdpo5n     botno5  bo5_b   vref    vref  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 4 top-plate units
+xdno5n     botno5  bo5_b   vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 4 top-plate units
 xdpo4n     botno4  bo4_b   vref    vref  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 16 units
 xdno4n     botno4  bo4_b   vss     vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 16 units
 xdpo3n     botno3  bo3_b   vref    vref  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 8 units
@@ -214,14 +221,18 @@ xcupfl_02  bridgep vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupfl_03  bridgep vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupfl_04  bridgep vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* attenuation, 7 units with the comparator load for 160 codes per volt
+* offset MSB, four top-plate units (32 LSB) taken from the attenuation, so
+* the top plate keeps its total and the codes per volt stay where they were
+xcupo5_01  topp    botpo5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcupo5_02  topp    botpo5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcupo5_03  topp    botpo5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcupo5_04  topp    botpo5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* attenuation, 3 units with the offset MSB and the comparator load for 160
+* codes per volt
 xcupat_01  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupat_02  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcupat_03  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcupat_04  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcupat_05  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcupat_06  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcupat_07  topp    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 cwptop     topp    vss     5f  $ wire estimate
 cwpbridge  bridgep vss     2f  $ wire estimate
@@ -316,14 +327,18 @@ xcunfl_02  bridgen vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunfl_03  bridgen vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunfl_04  bridgen vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* attenuation, 7 units with the comparator load for 160 codes per volt
+* offset MSB, four top-plate units (32 LSB) taken from the attenuation, so
+* the top plate keeps its total and the codes per volt stay where they were
+xcuno5_01  topn    botno5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcuno5_02  topn    botno5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcuno5_03  topn    botno5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcuno5_04  topn    botno5  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* attenuation, 3 units with the offset MSB and the comparator load for 160
+* codes per volt
 xcunat_01  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunat_02  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcunat_03  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcunat_04  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcunat_05  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcunat_06  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcunat_07  topn    vss     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 cwntop     topn    vss     5f  $ wire estimate
 cwnbridge  bridgen vss     2f  $ wire estimate

@@ -11,11 +11,11 @@ module sar_ctrl (
     input  logic       cap_hs,
     input  logic       cap_ls,
     input  logic       comp,
-    input  logic [4:0] trim_offset,
+    input  logic [5:0] trim_offset,
     output logic       arm,
     output logic       transfer,
     output logic [7:0] dac,
-    output logic [4:0] offset,
+    output logic [5:0] offset,
     output logic       strobe_en,
     output logic [7:0] code,
     output logic       valid,
@@ -23,7 +23,7 @@ module sar_ctrl (
 );
 
     localparam logic [7:0] DAC_SAMPLE    = 8'b1000_0000;
-    localparam logic [4:0] OFFSET_CENTRE = 5'b1_0000;
+    localparam logic [5:0] OFFSET_CENTRE = 6'b10_0000;
 
     typedef enum logic [1:0] {IDLE, TRANSFER, CONVERT} state_t;
 
@@ -59,9 +59,9 @@ module sar_ctrl (
 
     // Offset section preset
     // Two's complement trim to offset binary: the n-side units at sampling
-    // are 16 + trim_offset, and return to 16 for the conversion.
-    logic [4:0] offset_sample;
-    assign offset_sample = {~trim_offset[4], trim_offset[3:0]};
+    // are 32 + trim_offset, and return to 32 for the conversion.
+    logic [5:0] offset_sample;
+    assign offset_sample = {~trim_offset[5], trim_offset[4:0]};
 
     // Sequencer
     state_t     state;

@@ -6,22 +6,22 @@
 
 // d_cosim maps the first bit of an instance list to the vector MSB.
 module sar_ctrl_cosim (
-    input  logic [10:0] din,
-    output logic [25:0] dout
+    input  logic [11:0] din,
+    output logic [26:0] dout
 );
 
     sar_ctrl core (
-        .clk         (din[10]),
-        .rst_n       (din[9]),
-        .win_done    (din[8]),
-        .cap_hs      (din[7]),
-        .cap_ls      (din[6]),
-        .comp        (din[5]),
-        .trim_offset (din[4:0]),
-        .arm         (dout[25]),
-        .transfer    (dout[24]),
-        .dac         (dout[23:16]),
-        .offset      (dout[15:11]),
+        .clk         (din[11]),
+        .rst_n       (din[10]),
+        .win_done    (din[9]),
+        .cap_hs      (din[8]),
+        .cap_ls      (din[7]),
+        .comp        (din[6]),
+        .trim_offset (din[5:0]),
+        .arm         (dout[26]),
+        .transfer    (dout[25]),
+        .dac         (dout[24:17]),
+        .offset      (dout[16:11]),
         .strobe_en   (dout[10]),
         .code        (dout[9:2]),
         .valid       (dout[1]),

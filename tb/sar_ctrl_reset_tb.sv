@@ -8,10 +8,10 @@ module sar_ctrl_reset_tb;
 
     localparam int HALF_PS = 10000;
 
-    // din: clk, rst_n, win_done, cap_hs, cap_ls, comp, trim_offset[4:0]
-    logic [10:0] din;
-    logic [25:0] dout;
-    logic [25:0] ever_unknown = '0;
+    // din: clk, rst_n, win_done, cap_hs, cap_ls, comp, trim_offset[5:0]
+    logic [11:0] din;
+    logic [26:0] dout;
+    logic [26:0] ever_unknown = '0;
     int          checks = 0;
     int          seed = 7411;
     int          unknowns;
@@ -22,9 +22,9 @@ module sar_ctrl_reset_tb;
     );
 
     function automatic string output_name(input int index);
-        if (index == 25) return "arm";
-        if (index == 24) return "transfer";
-        if (index >= 16) return $sformatf("dac[%0d]", index - 16);
+        if (index == 26) return "arm";
+        if (index == 25) return "transfer";
+        if (index >= 17) return $sformatf("dac[%0d]", index - 17);
         if (index >= 11) return $sformatf("offset[%0d]", index - 11);
         if (index == 10) return "strobe_en";
         if (index >= 2)  return $sformatf("code[%0d]", index - 2);
@@ -34,7 +34,7 @@ module sar_ctrl_reset_tb;
 
     task automatic check;
         checks = checks + 1;
-        for (int index = 0; index < 26; index++)
+        for (int index = 0; index < 27; index++)
             if (dout[index] !== 1'b0 && dout[index] !== 1'b1 && !ever_unknown[index]) begin
                 ever_unknown[index] = 1'b1;
                 $display("UNKNOWN %0t ps %s = %b", $time, output_name(index), dout[index]);
@@ -43,13 +43,13 @@ module sar_ctrl_reset_tb;
 
     // Every input but clk and rst_n random
     task automatic randomise;
-        din[8:0] = $random(seed);
+        din[9:0] = $random(seed);
     endtask
 
     task automatic clock_cycle;
-        din[10] = 1'b0;
+        din[11] = 1'b0;
         #(HALF_PS);
-        din[10] = 1'b1;
+        din[11] = 1'b1;
         #(HALF_PS);
     endtask
 
@@ -59,7 +59,7 @@ module sar_ctrl_reset_tb;
         #(5 * HALF_PS);
 
         // Reset asserted with the other inputs still unknown
-        din[9] = 1'b0;
+        din[10] = 1'b0;
         #(HALF_PS / 10);
         check();
         repeat (4) begin
@@ -68,7 +68,7 @@ module sar_ctrl_reset_tb;
         end
 
         // Clock unknown under reset
-        din[10] = 1'bx;
+        din[11] = 1'bx;
         #(2 * HALF_PS);
         check();
 
@@ -81,7 +81,7 @@ module sar_ctrl_reset_tb;
 
         // Released with random inputs, which are all known
         #(HALF_PS / 2);
-        din[9] = 1'b1;
+        din[10] = 1'b1;
         repeat (64) begin
             randomise();
             clock_cycle();
@@ -89,7 +89,7 @@ module sar_ctrl_reset_tb;
         end
 
         unknowns = $countones(ever_unknown);
-        $display("reset checks %0d, output bits %0d", checks, 26);
+        $display("reset checks %0d, output bits %0d", checks, 27);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

@@ -28,11 +28,11 @@ module sar_ctrl_tb;
     logic       ls_clocked = 1'b0;
     logic       win_done = 1'b0;
     logic       comp = 1'b0;
-    logic [4:0] trim_offset = 5'd0;
+    logic [5:0] trim_offset = 6'd0;
 
     logic       arm, transfer, strobe_en, valid, lost;
     logic [7:0] dac, code;
-    logic [4:0] offset;
+    logic [5:0] offset;
 
     logic       model_arm, model_transfer, model_strobe_en, model_valid, model_lost;
     logic [7:0] model_code;
@@ -226,9 +226,9 @@ module sar_ctrl_tb;
             fail($sformatf("arm %b transfer %b strobe_en %b valid %b lost %b code %0d, model %b %b %b %b %b %0d",
                            arm, transfer, strobe_en, valid, lost, code, model_arm, model_transfer,
                            model_strobe_en, model_valid, model_lost, model_code));
-        if (transfer === 1'b1 && (dac !== 8'h80 || offset !== {~trim_offset[4], trim_offset[3:0]}))
+        if (transfer === 1'b1 && (dac !== 8'h80 || offset !== {~trim_offset[5], trim_offset[4:0]}))
             fail($sformatf("sampling with dac %b offset %b, trim_offset %b", dac, offset, trim_offset));
-        if (strobe_en === 1'b1 && offset !== 5'b10000)
+        if (strobe_en === 1'b1 && offset !== 6'b100000)
             fail($sformatf("converting with offset %b", offset));
         if ((^{dac, offset}) === 1'bx)
             fail($sformatf("unknown dac %b or offset %b", dac, offset));
@@ -340,7 +340,7 @@ module sar_ctrl_tb;
 
     task automatic set_trim(input int trim);
         if ($signed(trim_offset) != trim) begin
-            trim_offset = trim[4:0];
+            trim_offset = trim[5:0];
             cycles(2);
         end
     endtask
@@ -399,7 +399,7 @@ module sar_ctrl_tb;
         // Held values with trim, clipping at both ends
         begin_case("normal_trimmed");
         for (count = 0; count < 64; count++)
-            convert(uniform(0, 255), uniform(-16, 15), uniform(100, PERIOD_PS - 100));
+            convert(uniform(0, 255), uniform(-32, 31), uniform(100, PERIOD_PS - 100));
         set_trim(0);
         end_case(64, 64, 0);
 
@@ -417,7 +417,7 @@ module sar_ctrl_tb;
         // Simultaneous captures read the zero code plus the trim
         begin_case("simultaneous");
         for (count = 0; count < 16; count++) begin
-            trim = uniform(-16, 15);
+            trim = uniform(-32, 31);
             set_trim(trim);
             single("both", uniform(100, PERIOD_PS - 100));
             if (code !== 128 + trim)

@@ -10,7 +10,7 @@ module sar_reference (
     input  logic       win_done,
     input  logic       hs_clocked,
     input  logic       ls_clocked,
-    input  logic [4:0] trim_offset,
+    input  logic [5:0] trim_offset,
     input  int         held_code,
     output logic       arm,
     output logic       transfer,

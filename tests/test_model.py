@@ -23,7 +23,7 @@ def ideal_die(**changes):
         cint_codes=(4, 16, 28), cint_values=tuple(CINT * model.nominal_cint(code) / model.nominal_cint(16) for code in (4, 16, 28)),
         leak_per_ns=0.0, hold_ns=50.0,
         v_offset=0.0, weights=tuple(LSB_V * 2 ** bit for bit in range(8)),
-        offset_weights=tuple(LSB_V * 2 ** bit for bit in range(5)), sample_gain=1.0, sample_offset=0.0, threshold=0.0)
+        offset_weights=tuple(LSB_V * 2 ** bit for bit in range(model.OFFSET_BITS)), sample_gain=1.0, sample_offset=0.0, threshold=0.0)
     fields.update(changes)
     return model.Die(**fields)
 
@@ -165,14 +165,15 @@ def test_missing_figure_fails():
 
 
 def test_cdac_weights_from_top_plate_levels():
-    # d7 falls first (+0.8 V), then each bit rises (-w), then o4 falls and o3 to o0 rise
+    # d7 falls first (+0.8 V), then each bit rises (-w), then the offset MSB
+    # falls and the offset bits below it rise
     weights = [LSB_V * 2 ** bit for bit in range(8)]
-    offsets = [LSB_V * 2 ** bit for bit in range(5)]
+    offsets = [LSB_V * 2 ** bit * (1 - 0.01 * bit) for bit in range(model.OFFSET_BITS)]
     levels = [0.0, weights[7]]
     for bit in range(6, -1, -1):
         levels.append(levels[-1] - weights[bit])
-    levels.append(levels[-1] + offsets[4])
-    for bit in range(3, -1, -1):
+    levels.append(levels[-1] + offsets[-1])
+    for bit in range(model.OFFSET_BITS - 2, -1, -1):
         levels.append(levels[-1] - offsets[bit])
     levels.append(0.4 * 1.01)
     figures = {f"top_{index:02d}": value for index, value in enumerate(levels)}

@@ -24,18 +24,32 @@ def test_deck_sets_trim_bits_and_temperature():
     text = tester.deck([1.6, -1.6], 19, -3, "h.spice", "n.spice", 1.8, temp=27)
     assert ".temp 27" in text and ".param vdd=1.8" in text
     assert text.index('.include "h.spice"') < text.index(".temp 27") < text.index('.include "n.spice"')
-    # 19 = 10011b, -3 = 11101b in five bits
+    # 19 = 10011b in five bits, -3 = 111101b in six
     for bit, level in enumerate([1, 1, 0, 0, 1]):
         assert f"vtrim_cint{bit} trim_cint{bit}_src 0 {{{level} * vdd}}" in text
-    for bit, level in enumerate([1, 0, 1, 1, 1]):
+    for bit, level in enumerate([1, 0, 1, 1, 1, 1]):
         assert f"vtrim_offset{bit} trim_offset{bit}_src 0 {{{level} * vdd}}" in text
+    assert "trim_offset4 trim_offset5 code0" in text
+
+
+def test_deck_sets_the_offset_sign_bit():
+    # +20 = 010100b and -20 = 101100b differ in the sign bit and below it
+    positive = tester.deck([0.0], 12, 20, "h", "n", 1.8)
+    negative = tester.deck([0.0], 12, -20, "h", "n", 1.8)
+    for text, levels in ((positive, [0, 0, 1, 0, 1, 0]), (negative, [0, 0, 1, 1, 0, 1])):
+        for bit, level in enumerate(levels):
+            assert f"vtrim_offset{bit} trim_offset{bit}_src 0 {{{level} * vdd}}" in text
 
 
 def test_deck_rejects_trim_out_of_range():
     with pytest.raises(ValueError):
         tester.deck([0.0], 32, 0, "h", "n", 1.8)
     with pytest.raises(ValueError):
-        tester.deck([0.0], 0, 16, "h", "n", 1.8)
+        tester.deck([0.0], 0, 32, "h", "n", 1.8)
+    with pytest.raises(ValueError):
+        tester.deck([0.0], 0, -33, "h", "n", 1.8)
+    tester.deck([0.0], 0, 31, "h", "n", 1.8)
+    tester.deck([0.0], 0, -32, "h", "n", 1.8)
 
 
 def write_pins(path, pulses, lost_at=None, vdd=1.8, columns=None):

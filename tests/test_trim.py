@@ -67,7 +67,7 @@ def test_high_rc_picks_lower_code():
     assert low < 12 < high
 
 
-@pytest.mark.parametrize("offset", [5.3, -7.6, 0.2, 12.0])
+@pytest.mark.parametrize("offset", [5.3, -7.6, 0.2, 12.0, 24.7, -29.2])
 def test_offset_trim_and_word(offset):
     result = trim.run(ModelDie(offset=offset))
     # Both codes are quantized, so the trim lands within one step of -offset.
@@ -79,9 +79,14 @@ def test_offset_trim_and_word(offset):
 
 def test_out_of_range_offset_rejected():
     with pytest.raises(trim.TrimRejected):
-        trim.run(ModelDie(offset=17.0))
+        trim.run(ModelDie(offset=32.6))
     with pytest.raises(trim.TrimRejected):
-        trim.run(ModelDie(offset=-17.5))
+        trim.run(ModelDie(offset=-32.3))
+
+
+@pytest.mark.parametrize("offset, expected", [(31.8, -32), (-31.4, 31)])
+def test_offset_at_the_ends_of_the_range_kept(offset, expected):
+    assert trim.run(ModelDie(offset=offset)).trim_offset == expected
 
 
 def test_swapped_edges_fail():
