@@ -485,6 +485,17 @@ around the comparator, at the named corners.
     fixed. This is the first attempt, and the case stands in signoff/pending
     as lsb_drift_crossing.
 
+6.8 Offset trim range short of the offset spread
+    Over the ten dies of the mismatch record (doc/mismatch.rst) the offset
+    before trim had a sigma of 6.9 LSB, so the 5-bit offset trim of -16 to
+    +15 LSB held about 2.3 sigma and would reject about 2.4 % of dies (0.2
+    to 17 % at 90 % confidence). Mismatch in one block at a time at tt puts
+    nearly all of it in the Gm cell, a drawn block whose redraw was not
+    attempted. The offset section got a sixth bit instead: four top-plate
+    units taken from the CDAC's attenuation, 32 LSB, so the trim covers -32
+    to +31 LSB, about 4.6 sigma, and each side keeps 86 units and its codes
+    per volt.
+
 7 Layout and extraction
 -----------------------
 
@@ -569,6 +580,22 @@ abnormal and power benches at tt with sar_ctrl in d_cosim.
     armed again from 148 ns, so pairs at 4 MS/s still each give valid (the
     burst cases of the logic bench and the power bench). Not changed. The
     datasheet gives the measured sequence.
+
+8.3 A second edge after the window read as a pair
+    sar_ctrl takes both captures from their synchronisers when it sees the
+    synchronised win_done rise, and the capture flops held D high while
+    armed. An edge after the window end but before the clk edge that took
+    win_done therefore completed a pair. In the logic bench's
+    late_second_edge case 21 of 102 cases gave valid, with code 255 or 0,
+    and the bench passed because that case checked no counts and the
+    reference read the captures through the same two flops. The capture
+    flops now take D from an OR of their own output and the open window (a
+    kit or2_1 per side and an inv_1 from the window end), so a late edge is
+    never captured. The reference decides from the capture clocks against
+    the window end, and every abnormal case checks its counts. With the
+    bench's front end left ungated the case again reads 21 valid and the
+    bench fails. The timing bench holds cap_ls at 2 mV for an ls edge 3 ns
+    after the window end at tt.
 
 9 Error model
 -------------
