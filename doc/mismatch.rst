@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. mismatch.rst  Convert bench over mismatch at the slow corners
+.. mismatch.rst  Mismatch: convert bench and offset by block
 .. ------------------------------------------------------------------------------
 
 Mismatch
@@ -52,3 +52,84 @@ tt alone, and at these corners its figure carries the LSB drift (6 to
 
 One conversion took 40 to 45 CPU s in these runs, with up to eleven
 simulations sharing eight cores.
+
+2 Offset by block
+-----------------
+
+The offset before trim was traced to its blocks at tt, 1.8 V and 27 C, with
+the kit's mismatch in one block at a time. The header of the abnormal bench
+at tt was taken with MC_MM_SWITCH at 0 and the seed option set, and the
+block's .subckt line in the netlist got the parameter MC_MM_SWITCH=1, which
+the kit's device models see only inside that block. Each die converted a
+zero interval in the whole macro at trim_cint 12 and trim_offset 0, with the
+drawn blocks extracted, the others from their schematics and sar_ctrl in
+d_cosim. A block of the front end is read from the held integrator output 30
+ns after the first edge, less that of the die without mismatch (-0.15 LSB,
+code 127), at 160.86 codes per volt (the codes and held outputs of that die
+at plus and minus 1.6 ns). The comparator, the CDAC and the whole circuit
+are also read from the code, less 128. The runs are scratch scripts outside
+the project on the circuits of commit 31a6054, with the timing block before
+its capture gate, which leaves the captures and the window unchanged.
+
+The offsets are listed below, in LSB of 20 ps.
+
+==============  =====  ======  =====  =================================
+Mismatch in     Seeds  Sigma   Mean   Offset of each seed
+==============  =====  ======  =====  =================================
+gm_cell         1-8    5.96    +0.80  +11.2 +6.3 +0.8 -3.2 -7.6 +3.1 -0.8 -3.3
+timing          1-8    1.13    +0.07  -0.7 -0.6 +1.4 -1.9 +0.5 +0.8 -0.2 +1.3
+ota             1-8    0.80    -0.27  +0.4 -0.9 -0.1 +0.3 -0.1 -0.6 -1.8 +0.6
+level_shifter   1-8    0.19    +0.06  within 0.4
+cmfb            1-8    0.00    0.00   within 0.005
+trim_bank       6-8    0.00    0.00   within 0.005
+bias            1      0.00    0.00   within 0.005
+comparator      1-8    0.46    -0.75  codes 127 or 128, held output unchanged
+cdac            1-8    0.00    -1.00  code 127 on every seed
+whole circuit   1-8    5.88    +0.65  +10.9 +5.0 +2.3 -4.3 -7.4 +3.4 -3.0 -1.7
+==============  =====  ======  =====  =================================
+
+The Gm cell carries about 95 % of the variance, and the timing block's step
+delays and the OTA most of the rest. The offsets of the front-end blocks add
+up to the whole circuit's held offset within 0.45 LSB on every seed, so a
+seed draws the same devices in a block's own run and in the whole-circuit
+run. A netlist with other devices shifts the draws, so these seeds are not
+the dies of signoff's samples, whose netlist holds the capture gate. The
+comparator and CDAC figures are codes, so their sigma carries the
+quantization. The whole circuit's codes (+10 +4 +2 -5 -8 +3 -4 -3, sigma
+5.89 LSB) follow its held output. The runs of bias (seeds 2 to 8) and
+trim_bank (seeds 1 to 5) stopped on a file error of the scratch script and
+were not repeated, so those two rows rest on one and three seeds.
+
+3 Offset trim range
+-------------------
+
+The Gm cell is a drawn block. Halving its sigma by sizing would take about
+four times the area of its matched devices and a new common-centroid layout,
+so the offset section was widened instead: a sixth bit of four top-plate
+units (32 LSB) taken from the CDAC's attenuation, so trim_offset covers -32
+to +31 LSB. A die is rejected when its offset before trim is above +32.5 or
+below -31.5 LSB, taken below as 31.5 LSB on both sides.
+
+The reject rate below assumes a normal offset with zero mean, and takes
+twice the normal tail beyond 31.5 LSB.
+
+==========================  ====  =========  ==============  ==============================
+Basis                       Dies  Sigma LSB  31.5 LSB is     Rejected
+==========================  ====  =========  ==============  ==============================
+mismatch record, ss, 27 C   10    6.86       4.6 sigma       4.5 ppm (0.0003 ppm to 0.53 %)
+offset by block, tt, 27 C   8     5.88       5.4 sigma       0.08 ppm
+==========================  ====  =========  ==============  ==============================
+
+The mismatch record is the offset trim of the ten dies in section 1 (trimmed
+on the ss process), the largest spread measured, so it is the basis of the
+rate. Its 90 % confidence interval for the sigma, from the chi-square law
+with nine degrees of freedom, is 5.0 to 11.3 LSB, which gives the interval
+of the rate in the table. With the former 5-bit range of -16 to +15 LSB the
+same sigma gives 2.4 % (0.2 to 17 %). The two bases were drawn on different
+netlists and process corners and are not pooled. The rate is an estimate
+from ten dies and the normal law, and no die of the runs above came near the
+limit (the largest offset was 12 LSB). The trim bench at tt over five
+samples (``signoff sim signoff/alctac.toml trim --corner tt
+--samples 5`` on commit 31a6054) set trim_offset to -2, +5, +1, -2 and +4,
+trim_cint to 12 to 14, and met trim_lsb (-1.23 to +0.63 %) and
+zero_code_mismatch (0 on every sample).
