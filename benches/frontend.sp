@@ -61,7 +61,7 @@ rt4    t4_src  t4 50
 * CDAC in its sampling pattern with the transfer gates open, comparator idle
 vhigh  high_src 0 {vdd}
 rd7    high_src d7 50
-ro4    high_src o4 50
+ro5    high_src o5 50
 vlow   low_src 0 0
 rlow   low_src dlow 50
 
@@ -80,7 +80,7 @@ vamp   gmp vgp 0
 
 xint    vdd 0 vgp vgn outp outn v_vg v_cm rst_int t0 t1 t2 t3 t4 i_ota i_cmfb  integrator
 xcdac   vdd 0 vref outp outn dlow d7 dlow dlow dlow dlow dlow dlow dlow
-+       o4 dlow dlow dlow dlow topp topn  cdac
++       o5 dlow dlow dlow dlow dlow topp topn  cdac
 xcmp    vdd 0 topp topn dlow dlow comp_p comp_n  comparator
 
 * wire loads of the macro

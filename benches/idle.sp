@@ -20,7 +20,7 @@ rrst     high_src rst_int 50
 rt2      high_src t2 50
 rt3      high_src t3 50
 rdac7    high_src d7 50
-ro4      high_src o4 50
+ro5      high_src o5 50
 vlow     low_src 0 0
 rstop    low_src stop 50
 rshs     low_src step_hs 50
@@ -41,7 +41,7 @@ xshift  vdd 0 vref v_init preset step_hs step_ls gate_hs gate_ls  level_shifter
 xgm     vdd 0 gate_hs gate_ls vgn vgp v_vg stop vbn_gm  gm_cell
 xint    vdd 0 vgp vgn outp outn v_vg v_cm rst_int t0 t1 t2 t3 t4 i_ota i_cmfb  integrator
 xcdac   vdd 0 vref outp outn transfer d7 dlow dlow dlow dlow dlow dlow dlow
-+       o4 dlow dlow dlow dlow topp topn  cdac
++       o5 dlow dlow dlow dlow dlow topp topn  cdac
 xcmp    vdd 0 topp topn clk en comp_p comp_n  comparator
 
 .tran 10n 10u 0 50n

@@ -53,11 +53,11 @@ vvref  vref_src 0 {vref}
 rvref  vref_src vref 20
 vhigh  high_src 0 {vdd}
 rd7    high_src d7 50
-ro4    high_src o4 50
+ro5    high_src o5 50
 vlow   low_src 0 0
 rlow   low_src dlow 50
 xcdac  vdd 0 vref outp outn xfer d7 dlow dlow dlow dlow dlow dlow dlow
-+      o4 dlow dlow dlow dlow topp topn  cdac
++      o5 dlow dlow dlow dlow dlow topp topn  cdac
 xcmp   vdd 0 topp topn dlow dlow comp_p comp_n  comparator
 
 * ------------------------------------------------------------------------------

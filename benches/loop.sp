@@ -53,7 +53,7 @@ xbstep_ls step_ls_in   0 0 vdd vdd step_ls  sky130_fd_sc_hd__buf_2
 xbstop    stop_in      0 0 vdd vdd stop     sky130_fd_sc_hd__buf_2
 xbxf      xfer_in      0 0 vdd vdd transfer sky130_fd_sc_hd__buf_2
 
-* CDAC word at sampling 1000 0000, offset 1 0000
+* CDAC word at sampling 1000 0000, offset 10 0000
 vlevel_high level_high 0 {vdd}
 vlevel_low  level_low  0 0
 rdac7   level_high dac7 50
@@ -64,7 +64,8 @@ rdac3   level_low  dac3 50
 rdac2   level_low  dac2 50
 rdac1   level_low  dac1 50
 rdac0   level_low  dac0 50
-roff4   level_high off4 50
+roff5   level_high off5 50
+roff4   level_low  off4 50
 roff3   level_low  off3 50
 roff2   level_low  off2 50
 roff1   level_low  off1 50
@@ -121,7 +122,7 @@ vcref_out cref_out 0 dc 0.9 ac 1
 * CDAC and comparator, wired as in alctac.sp
 * ------------------------------------------------------------------------------
 xcdac   vdd 0 vref outp outn transfer dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+       off4 off3 off2 off1 off0 topp topn  cdac
++       off5 off4 off3 off2 off1 off0 topp topn  cdac
 xcmp    vdd 0 topp topn clk_i strobe_en comp_p comp_n  comparator
 
 * macro wire estimates

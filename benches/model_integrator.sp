@@ -68,7 +68,7 @@ rt4    t4_src  t4 50
 * CDAC load as in a conversion and then drives it.
 vhigh  high_src 0 {vdd}
 rd7    high_src d7 50
-ro4    high_src o4 50
+ro5    high_src o5 50
 vxfer  xfer_src 0 pwl(0 0 21.7n 0 21.75n {vdd})
 rxfer  xfer_src xfer 50
 vlow   low_src 0 0
@@ -87,7 +87,7 @@ vamp   gmp vgp 0
 
 xint    vdd 0 vgp vgn outp outn v_vg v_cm rst_int t0 t1 t2 t3 t4 i_ota i_cmfb  integrator
 xcdac   vdd 0 vref outp outn xfer d7 dlow dlow dlow dlow dlow dlow dlow
-+       o4 dlow dlow dlow dlow topp topn  cdac
++       o5 dlow dlow dlow dlow dlow topp topn  cdac
 xcmp    vdd 0 topp topn dlow dlow comp_p comp_n  comparator
 
 * wire loads of the macro

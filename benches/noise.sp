@@ -71,7 +71,7 @@ rt2   t2_src t2 50
 rt3   t3_src t3 50
 rt4   t4_src t4 50
 
-* CDAC word at sampling: 1000 0000, offset 1 0000
+* CDAC word at sampling: 1000 0000, offset 10 0000
 vlevel_high level_high 0 {vdd}
 vlevel_low  level_low  0 0
 rdac7  level_high dac7 50
@@ -82,7 +82,8 @@ rdac3  level_low  dac3 50
 rdac2  level_low  dac2 50
 rdac1  level_low  dac1 50
 rdac0  level_low  dac0 50
-roff4  level_high off4 50
+roff5  level_high off5 50
+roff4  level_low  off4 50
 roff3  level_low  off3 50
 roff2  level_low  off2 50
 roff1  level_low  off1 50
@@ -102,7 +103,7 @@ xshift  vdd 0 vref v_init preset step_hs step_ls gate_hs gate_ls  level_shifter
 xgm     vdd 0 gate_hs gate_ls vgn vgp v_vg stop vbn_gm  gm_cell
 xint    vdd 0 vgp vgn outp outn v_vg v_cm rst_int t0 t1 t2 t3 t4 i_ota i_cmfb  integrator
 xcdac   vdd 0 vref outp outn transfer dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+       off4 off3 off2 off1 off0 topp topn  cdac
++       off5 off4 off3 off2 off1 off0 topp topn  cdac
 xcmp    vdd 0 topp topn clk_i strobe_en comp_p comp_n  comparator
 
 cw_gate_hs gate_hs 0  5f   $ wire estimate
