@@ -86,6 +86,7 @@ bias            1      0.00    0.00   within 0.005
 comparator      1-8    0.46    -0.75  codes 127 or 128, held output unchanged
 cdac            1-8    0.00    -1.00  code 127 on every seed
 whole circuit   1-8    5.88    +0.65  +10.9 +5.0 +2.3 -4.3 -7.4 +3.4 -3.0 -1.7
+whole circuit   9-40   5.45    -0.54  held output only, -11.8 to +8.8
 ==============  =====  ======  =====  =================================
 
 The Gm cell carries about 95 % of the variance, and the timing block's step
@@ -117,19 +118,22 @@ twice the normal tail beyond 31.5 LSB.
 Basis                       Dies  Sigma LSB  31.5 LSB is     Rejected
 ==========================  ====  =========  ==============  ==============================
 mismatch record, ss, 27 C   10    6.86       4.6 sigma       4.5 ppm (0.0003 ppm to 0.53 %)
-offset by block, tt, 27 C   8     5.88       5.4 sigma       0.08 ppm
+whole circuit, tt, 27 C     40    5.48       5.7 sigma       0.009 ppm (0.00001 to 3 ppm)
 ==========================  ====  =========  ==============  ==============================
 
 The mismatch record is the offset trim of the ten dies in section 1 (trimmed
 on the ss process), the largest spread measured, so it is the basis of the
 rate. Its 90 % confidence interval for the sigma, from the chi-square law
 with nine degrees of freedom, is 5.0 to 11.3 LSB, which gives the interval
-of the rate in the table. With the former 5-bit range of -16 to +15 LSB the
-same sigma gives 2.4 % (0.2 to 17 %). The two bases were drawn on different
-netlists and process corners and are not pooled. The rate is an estimate
-from ten dies and the normal law, and no die of the runs above came near the
-limit (the largest offset was 12 LSB). The trim bench at tt over five
-samples (``signoff sim signoff/alctac.toml trim --corner tt
---samples 5`` on commit 31a6054) set trim_offset to -2, +5, +1, -2 and +4,
-trim_cint to 12 to 14, and met trim_lsb (-1.23 to +0.63 %) and
+of the rate in the table. The whole circuit at tt over seeds 1 to 40 (the
+held output of section 2) has a sigma of 5.48 LSB, 4.63 to 6.75 LSB at 90 %
+confidence, and a mean of -0.31 LSB, and its offsets are consistent with a
+normal law (Shapiro-Wilk p = 0.83). With the former 5-bit range of -16 to
++15 LSB the two bases give 2.4 % (0.2 to 17 %) and 0.47 % (0.08 to 2.2 %).
+The two bases were drawn on different netlists and process corners and are
+not pooled. The rate is an estimate from the normal law, and no die of the
+runs above came near the limit (the largest offset was 12 LSB). The trim
+bench at tt over five samples (``signoff sim signoff/alctac.toml trim
+--corner tt --samples 5`` on commit 31a6054) set trim_offset to -2, +5, +1,
+-2 and +4, trim_cint to 12 to 14, and met trim_lsb (-1.23 to +0.63 %) and
 zero_code_mismatch (0 on every sample).
