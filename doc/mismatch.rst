@@ -81,8 +81,8 @@ timing          1-8    1.13    +0.07  -0.7 -0.6 +1.4 -1.9 +0.5 +0.8 -0.2 +1.3
 ota             1-8    0.80    -0.27  +0.4 -0.9 -0.1 +0.3 -0.1 -0.6 -1.8 +0.6
 level_shifter   1-8    0.19    +0.06  within 0.4
 cmfb            1-8    0.00    0.00   within 0.005
-trim_bank       6-8    0.00    0.00   within 0.005
-bias            1      0.00    0.00   within 0.005
+trim_bank       1-8    0.00    0.00   within 0.01
+bias            1-8    0.01    0.00   within 0.01
 comparator      1-8    0.46    -0.75  codes 127 or 128, held output unchanged
 cdac            1-8    0.00    -1.00  code 127 on every seed
 whole circuit   1-8    5.88    +0.65  +10.9 +5.0 +2.3 -4.3 -7.4 +3.4 -3.0 -1.7
@@ -97,9 +97,7 @@ run. A netlist with other devices shifts the draws, so these seeds are not
 the dies of signoff's samples, whose netlist holds the capture gate. The
 comparator and CDAC figures are codes, so their sigma carries the
 quantization. The whole circuit's codes (+10 +4 +2 -5 -8 +3 -4 -3, sigma
-5.89 LSB) follow its held output. The runs of bias (seeds 2 to 8) and
-trim_bank (seeds 1 to 5) stopped on a file error of the scratch script and
-were not repeated, so those two rows rest on one and three seeds.
+5.89 LSB) follow its held output.
 
 3 Offset trim range
 -------------------
