@@ -37,7 +37,8 @@ SEEDS = range(1, 21)
 # 2 um x 2 um units
 MIM_SIGMA = 4.7e-3 / 2.0
 UNITS = (1, 2, 4, 1, 2, 4, 8, 16)
-OFFSET_UNITS = tuple(2 ** bit for bit in range(model.OFFSET_BITS))
+# o0 to o4 behind the bridge, o5 four units on the top plates
+OFFSET_UNITS = (1, 2, 4, 8, 16, 4)
 MISMATCH_BENCHES = ("model_offset", "model_cdac", "model_comparator")
 EDGE_NS = 2.4
 NOISE_DRAWS = 2000

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from alctac import model, model_bench, trim
+from alctac import model, model_bench, model_mc, trim
 from alctac.figures import ReadingError
 
 LSB_V = 6.25e-3
@@ -528,3 +528,7 @@ def test_sweep_lines_of_a_log():
 
 def test_piecewise_extends_its_end_segments():
     assert model.piecewise([-2.0, 0.5, 3.0], [-1.0, 0.0, 1.0], [-1.0, 0.0, 2.0]).tolist() == pytest.approx([-2.0, 1.0, 6.0])
+
+
+def test_monte_carlo_counts_a_unit_group_for_every_offset_bit():
+    assert len(model_mc.OFFSET_UNITS) == model.OFFSET_BITS
