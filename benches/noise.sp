@@ -207,24 +207,25 @@ option noinit
 * ------------------------------------------------------------------------------
 * Trim code at 27 C
 * ------------------------------------------------------------------------------
-* The die is trimmed at 27 C, so the code is chosen there from the held
-* output at code 16 and the nominal Cint of each code, as the first step of
-* the production trim does, and kept at the corner. The held output over the
-* 2 ns interval against 100 LSB of 6.25 mV gives the LSB.
+* The die is trimmed at 27 C and 1.8 V, so the code is chosen there from the
+* held output at code 16 and the nominal Cint of each code of the production
+* trim's bank map, as its first step does, and kept at the corner. The held
+* output over the 2 ns interval against 100 LSB of 6.25 mV gives the LSB.
 set corner_temp = "$temp"
+let corner_vdd = @vdd[dc]
 option temp=27
+alter vdd dc=1.8
 tran 50p 8n
-let supply = v(vdd)[0]
 let dout = v(outp) - v(outn)
 meas tran held_before find dout at=2.9n
 meas tran held_after find dout at=7.5n
 let lsb_start = 2e-9*6.25e-3/(held_after - held_before)
-let cint_start = 0.77 + 0.0185*16
+let cint_start = 0.673 + 0.0202*16
 let code_trim = 0
 let error_best = 1
 let candidate = 0
 while candidate < 32
-  let error = abs(lsb_start*(0.77 + 0.0185*candidate)/cint_start - 20e-12)
+  let error = abs(lsb_start*(0.673 + 0.0202*candidate)/cint_start - 20e-12)
   if error < error_best
     let error_best = error
     let code_trim = candidate
@@ -234,17 +235,18 @@ end
 let lsb_start_ps = lsb_start*1e12
 echo "code 16 at 27 C: LSB $&lsb_start_ps ps, trim code $&code_trim"
 set trim_code = "$&code_trim"
-let bit0 = supply*(code_trim - 2*floor(code_trim/2))
-let bit1 = supply*(floor(code_trim/2) - 2*floor(code_trim/4))
-let bit2 = supply*(floor(code_trim/4) - 2*floor(code_trim/8))
-let bit3 = supply*(floor(code_trim/8) - 2*floor(code_trim/16))
-let bit4 = supply*floor(code_trim/16)
+let bit0 = corner_vdd*(code_trim - 2*floor(code_trim/2))
+let bit1 = corner_vdd*(floor(code_trim/2) - 2*floor(code_trim/4))
+let bit2 = corner_vdd*(floor(code_trim/4) - 2*floor(code_trim/8))
+let bit3 = corner_vdd*(floor(code_trim/8) - 2*floor(code_trim/16))
+let bit4 = corner_vdd*floor(code_trim/16)
 alter vt0 dc=$&bit0
 alter vt1 dc=$&bit1
 alter vt2 dc=$&bit2
 alter vt3 dc=$&bit3
 alter vt4 dc=$&bit4
 option temp=$corner_temp
+alter vdd dc=$&corner_vdd
 
 * ------------------------------------------------------------------------------
 * Window, level-shifter step, LSB and comparator integration time
