@@ -108,6 +108,15 @@ iprn   0     vgn   dc 0 ac 0
 vprc   cmc_b cmc   dc 0 ac 0
 iprc   0     cmc   dc 0 ac 0
 
+* Local loops, opened by alctac/loops.py: the Gm cell's load gates move from
+* vbp to vbp_gate, and the gate of the v_cm shunt from ycm to ycm_gate. In a
+* netlist that is not opened the probes see no loop, and both margins read
+* -999.
+vprh   xgm.vbp_gate   xgm.vbp    dc 0 ac 0
+iprh   0              xgm.vbp    dc 0 ac 0
+vprf   xbias.ycm_gate xbias.ycm  dc 0 ac 0
+iprf   0              xbias.ycm  dc 0 ac 0
+
 * ------------------------------------------------------------------------------
 * Reference copy of one Cint bank
 * ------------------------------------------------------------------------------
@@ -187,6 +196,7 @@ set num_threads=1
 * after the window ends.
 save outp outn gate_hs gate_ls v_init v_cm vdd vgp vgn inp_b inn_b cmc
 save vgm_p#branch vgm_n#branch vprp#branch vprc#branch vcref_vg#branch
+save xgm.vbp xbias.ycm vprh#branch vprf#branch
 tran 5p 16n
 let vddop = v(vdd)[0]
 set vdd_level = "$&vddop"
@@ -408,6 +418,108 @@ foreach state 0 1 2 3
 end
 
 * ------------------------------------------------------------------------------
+* Local loops: Gm drain hold (vbp) and v_cm follower, in every state
+* ------------------------------------------------------------------------------
+set pm_hold = 999
+set pm_follower = 999
+set fx_hold = 0
+set fx_follower = 0
+alter vswing dc=0
+foreach state 0 1 2 3
+  if $state = 0
+    alter vrst dc=$vdd_level
+    alter vpreset dc=$vdd_level
+    alter vstep_hs dc=0
+    alter vstep_ls dc=0
+    alter vhold_hs dc=0
+    alter vhold_ls dc=0
+    alter vstop dc=0
+    alter vxfer dc=0
+    set state_name = reset
+  end
+  if $state = 1
+    alter vrst dc=0
+    alter vpreset dc=0
+    alter vstep_hs dc=$vdd_level
+    alter vstep_ls dc=$vdd_level
+    alter vhold_hs dc=$hold_hs
+    alter vhold_ls dc=$hold_ls
+    set state_name = integrating
+  end
+  if $state = 2
+    alter vstop dc=$vdd_level
+    set state_name = hold
+  end
+  if $state = 3
+    alter vxfer dc=$vdd_level
+    set state_name = transfer
+  end
+  foreach loop 1 2
+    if $loop = 1
+      set loop_name = hold
+      set probe = vprh
+      set shunt = iprh
+      set node = xgm.vbp
+    else
+      set loop_name = follower
+      set probe = vprf
+      set shunt = iprf
+      set node = xbias.ycm
+    end
+    alter $probe acmag=1
+    alter $shunt acmag=0
+    ac dec 40 1k 100g
+    let va = v($node)
+    let ib = i($probe)
+    set first = $curplot
+    alter $probe acmag=0
+    alter $shunt acmag=1
+    ac dec 40 1k 100g
+    alter $shunt acmag=0
+    let vb = v($node)
+    let ic = i($probe)
+    let q  = vb*{$first}.ib/(1 + ic)
+    let kf = ({$first}.va - q)/({$first}.va + 1 - q)
+    let yb = -{$first}.ib/({$first}.va + 1)
+    let za = vb*(1 - kf)/(1 + ic)
+    let tl = -kf/(1 + za*yb)
+    let tdb = db(tl)
+    let tph = 180/pi*cph(tl)
+    let phx = -1179
+    let fx = 0
+    if vecmax(tdb) >= 0
+      meas ac fx  when tdb=0 fall=last
+      meas ac phx find tph when tdb=0 fall=last
+    end
+    let pm = 180 + phx
+    if phx > -1000
+      while pm > 180
+        let pm = pm - 360
+      end
+      while pm <= -180
+        let pm = pm + 360
+      end
+    end
+    let dc_db = tdb[0]
+    echo "$loop_name loop, $state_name: margin $&pm deg at $&fx Hz, $&dc_db dB at 1 kHz"
+    let fx_mhz = fx/1e6
+    if $loop = 1
+      let least = $pm_hold
+      if pm < least
+        set pm_hold = "$&pm"
+        set fx_hold = "$&fx_mhz"
+      end
+    else
+      let least = $pm_follower
+      if pm < least
+        set pm_follower = "$&pm"
+        set fx_follower = "$&fx_mhz"
+      end
+    end
+  end
+end
+
+* ------------------------------------------------------------------------------
 * Charge gain against the ideal Cint
 * ------------------------------------------------------------------------------
 let error_pct = ($out_held*$cint_ref/$charge_diff - 1)*100
@@ -417,6 +529,10 @@ let error_pct = ($out_held*$cint_ref/$charge_diff - 1)*100
 * ------------------------------------------------------------------------------
 echo "phase_margin_deg = $pm_dm"
 echo "cm_phase_margin_deg = $pm_cm"
+echo "hold_phase_margin_deg = $pm_hold"
+echo "hold_unity_mhz = $fx_hold"
+echo "follower_phase_margin_deg = $pm_follower"
+echo "follower_unity_mhz = $fx_follower"
 echo "ota_dc_gain_db = $gain_mid"
 echo "ota_dc_gain_min_db = $gain_min"
 echo "integrator_gain_error_pct = $&error_pct"

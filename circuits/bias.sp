@@ -91,6 +91,10 @@ xmcmpr  gcm gcm xcm xcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd
 xmcmfol ycm gcm v_cm v_cm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 $ 4 units at 2.5 uA
 xmcmsnk ycm  ibias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA follower current
 xmcmsh  v_cm ycm  vss vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, 15 uA at rest
+* The follower's drain is high-impedance while the loop is open, so v_cm and
+* ycm gave two low poles and 9 deg of margin at fast_cold. ycm is made the
+* dominant pole, since the 1 pF on v_cm would need hundreds of pF to be it.
+xcycm   ycm  vss  sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ 4 pF, local loop crosses near 8 MHz
 
 * ------------------------------------------------------------------------------
 * decoupling and wire loads
