@@ -185,6 +185,18 @@ corners, with stand-ins for the Gm cell and the CDAC.
     125 C, which put the output resistance at only 45 to 89 kOhm. L 0.5 at
     W 720 gives 5 dB more gain for 4 degrees less phase margin.
 
+3.13 v_cm follower with 9 degrees of margin
+    Once the loop bench opened the super source follower that buffers v_cm,
+    at the gate of its shunt, it read 26 degrees at 89 MHz at tt, and a
+    reduced copy of the bench read 54, 50 and 9 degrees at slow_hot,
+    slow_cold and fast_cold. With the loop open, the follower's drain ycm
+    and v_cm are both high-impedance nodes, so the loop had two low poles.
+    Capacitance on ycm below about 2 pF made it worse (6 degrees with
+    0.2 pF to vss, 16 degrees with 0.1 pF to v_cm), and 3 pF more on v_cm
+    gave only 39 degrees. A 4 pF MIM from ycm to vss now makes ycm the
+    dominant pole, and the loop crosses at 5.3 to 9.6 MHz with 72 to 76
+    degrees at the four corners.
+
 4 CDAC, comparator and sar_ctrl
 -------------------------------
 
@@ -319,6 +331,24 @@ around the comparator, at the named corners.
     a loop through that choke in reset. The series resistors are now 1 kOhm
     (L/R of 1 ms, at most 16 nA through a choke after 16 ns at 1 V), and the
     loop bench runs at all four corners.
+
+5.9 Noise bench trimmed with the first bank map
+    benches/noise.sp chose its trim code from 0.77 + 0.0185 x code after
+    the trim bank had moved to 0.673 + 0.0202 x code, so its die trimmed to
+    codes 11, 1, 1 and 24 at tt, slow_hot, slow_cold and fast_cold where
+    the production trim gives 12, 4, 4 and 26. It now uses the production
+    map at 27 C and 1.8 V and picks 12, 4, 4 and 22. At fast_cold the LSB
+    that it reads from the held output at code 16 is 17.79 ps, against
+    16.67 to 17.11 ps from the codes in the trim bench, which is why its
+    first-step choice stays four codes below the production trim there.
+
+5.10 Opening transient of the loop bench with both local loops opened
+    With the gates of the Gm cell's loads and of the v_cm shunt both moved
+    to probe nodes, and before the follower of 3.13 was compensated, the
+    opening transient of the loop bench at tt stopped 0.2 fs in with
+    "Timestep too small" at the top-plate choke. Either loop opened alone
+    ran. With the follower compensated the bench runs at the four corners,
+    and the cause was not isolated further.
 
 6 Corners and mismatch
 ----------------------
