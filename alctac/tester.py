@@ -7,6 +7,7 @@ Each call to convert runs one transient with one conversion per interval, at
 4 MS/s, and reads code, valid and lost at the macro pins.
 """
 
+import dataclasses
 import os
 import pathlib
 import re
@@ -83,15 +84,27 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+@dataclasses.dataclass
+class PowerUp:
+    """A supply ramp from zero over ramp_ns, with rst_n released RESET_NS after ready_ns and ibias
+    arriving in 10 ns at ibias_ns (None for present from the start)."""
+    ramp_ns: float
+    ready_ns: float
+    ibias_ns: float = None
+
+
+SUPPLY_NODES = ("i(vdd)", "v(xdut.vbn_gm)")
 HELD_NODES = ("xdut.outp", "xdut.outn")
 HELD_AFTER_NS = 30.0
 
 
 def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, root=ROOT, pairs=None,
-         tmax_ns=TMAX_NS, options=None, held=False):
+         tmax_ns=TMAX_NS, options=None, held=False, power_up=None):
     """The text of one conversion run. pairs, if given, holds (hs, ls) rise times in ns, None for no edge.
 
-    options adds a .options line, and held also writes the integrator outputs to held.txt.
+    options adds a .options line, and held also writes the integrator outputs to held.txt. power_up
+    ramps the supply and the static inputs with it, and writes the supply current and the Gm tail
+    bias to supply.txt.
     """
     if not 0 <= trim_cint <= 31 or not -16 <= trim_offset <= 15:
         raise ValueError(f"trim_cint {trim_cint} or trim_offset {trim_offset} out of range")
@@ -105,20 +118,28 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
     lines += [f'.include "{netlist}"'] + [f'.include "{root / part}"' for part in COMPOSITION]
     # ngspice lowers the case of sim_args, so the run folder holds a link to the build.
     lines += ['.model sar_cosim d_cosim simulation="ivlng" sim_args=["./sar_ctrl.vvp"] delay=20p']
+    # static inputs follow a ramped supply, as tie-offs on it would
+    def supply(level):
+        return f"pwl(0 0 {power_up.ramp_ns}n {level})" if power_up else level
+
+    release = RESET_NS + (power_up.ready_ns if power_up else 0.0)
+    bias = "{ibias}"
+    if power_up and power_up.ibias_ns is not None:
+        bias = f"pwl(0 0 {power_up.ibias_ns}n 0 {power_up.ibias_ns + 10.0}n {{ibias}})"
     lines += [
         "",
         "* Supplies and references",
-        "vdd      vdd_src 0 {vdd}",
+        f"vdd      vdd_src 0 {supply('{vdd}')}",
         "rvdd     vdd_src vdd 0.1",
         "vref     vref_src 0 {vref}",
         "rvref    vref_src vref 20",
-        "iibias   vdd ibias_src {ibias}",
+        f"iibias   vdd ibias_src {bias}",
         "ribias   ibias_src ibias 1k",
         "",
         "* Clock, reset and edges through 50 ohm",
         f"vclk     clk_src 0 pulse(0 {{vdd}} 7n {EDGE_PS}p {EDGE_PS}p {CLK_NS / 2 - EDGE_PS / 1000}n {CLK_NS}n)",
         "rclk     clk_src clk 50",
-        f"vrst     rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})",
+        f"vrst     rst_src 0 pwl(0 0 {release}n 0 {release + 0.05}n {{vdd}})",
         "rrst     rst_src rst_n 50",
         f"vhs      hs_src 0 {pwl([hs for hs, _ in pairs if hs is not None], '{vdd}')}",
         "rhs      hs_src hs_edge 50",
@@ -129,7 +150,7 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
     ]
     for name, value in (("trim_cint", trim_cint), ("trim_offset", trim_offset & 31)):
         for bit, level in enumerate(bits(value, 5)):
-            lines += [f"v{name}{bit} {name}{bit}_src 0 {{{level} * vdd}}", f"r{name}{bit} {name}{bit}_src {name}{bit} 50"]
+            lines += [f"v{name}{bit} {name}{bit}_src 0 {supply(f'{{{level} * vdd}}')}", f"r{name}{bit} {name}{bit}_src {name}{bit} 50"]
     pins = " ".join([f"trim_cint{bit}" for bit in range(5)] + [f"trim_offset{bit}" for bit in range(5)])
     outputs = " ".join([f"code{bit}" for bit in range(CODE_BITS)] + ["valid", "lost"])
     lines += [
@@ -143,6 +164,7 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
         lines.append(f"xload{index} {node} 0 0 vdd vdd load{index} sky130_fd_sc_hd__inv_1")
     saved = " ".join(f"v({node})" for node in outputs.split())
     probes = " ".join(f"v({node})" for node in HELD_NODES) if held else ""
+    probes += " " + " ".join(SUPPLY_NODES) if power_up else ""
     lines += [
         "",
         ".control",
@@ -151,7 +173,7 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
         f"tran {TSTEP_NS}n {stop:.3f}n 0 {tmax_ns}n",
         f"linearize {saved} {probes}".rstrip(),
         f"wrdata pins.txt {saved}",
-    ] + ([f"wrdata held.txt {probes}"] if held else []) + [
+    ] + ([f"wrdata held.txt {probes}"] if held else []) + ([f"wrdata supply.txt {' '.join(SUPPLY_NODES)}"] if power_up else []) + [
         ".endc",
         ".end",
     ]
@@ -160,6 +182,11 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
 
 def read_events(path):
     """Conversions at the pins in time order: ("valid", code) or ("lost", None)."""
+    return [(kind, code) for _, kind, code in read_timed_events(path)]
+
+
+def read_timed_events(path):
+    """Conversions at the pins in time order: (rise of valid or lost in s, kind, code or None)."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -185,7 +212,7 @@ def read_events(path):
             middle = (rise + after[0]) // 2
             code = int(sum(int(high[middle, bit]) << bit for bit in range(CODE_BITS))) if kind == "valid" else None
             events.append((time[rise], kind, code))
-    return [(kind, code) for _, kind, code in sorted(events, key=lambda event: event[0])]
+    return sorted(events, key=lambda event: event[0])
 
 
 def read_held(path, first_edges_ns, after_ns=HELD_AFTER_NS):
@@ -241,6 +268,10 @@ class NgspiceTester:
         """Events at the pins for explicit (hs, ls) rise times in ns, None for a missing edge."""
         folder = self._simulate([], trim_cint, trim_offset, pairs)
         return read_events(folder / "pins.txt")
+
+    def power_up(self, pairs, trim_cint, trim_offset, power_up):
+        """The run folder of a power-up with explicit (hs, ls) rise times in ns."""
+        return self._simulate([], trim_cint, trim_offset, pairs, power_up=power_up)
 
     def _simulate(self, intervals_ns, trim_cint, trim_offset, pairs, **settings):
         self.runs += 1
