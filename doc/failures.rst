@@ -350,6 +350,20 @@ around the comparator, at the named corners.
     ran. With the follower compensated the bench runs at the four corners,
     and the cause was not isolated further.
 
+5.11 Valid codes far off while the common mode settles
+    In the wake-up bench the conversions of the first 0.6 to 0.9 us after
+    vdd reaches 1.7 V, and of the first 0.9 to 1.4 us after a late ibias,
+    raise valid with codes from 0 to 255 (for example 206, then 127, then
+    208 at tt, against 208 settled). A rerun at tt with the integrator nodes
+    saved showed why: the CMFB's dc servo slews from 0.35 to 1.2 V over
+    about 0.5 us, and the reset common mode of the OTA outputs swings from
+    1.03 V down to 0.12 V and back up to 1.23 V before it settles near v_cm,
+    so an output clips at a rail. v_cm is settled at the ramp's end, and
+    v_init is within 30 mV of its final level 0.1 us later. The wake-up time
+    of at most 0.87 us meets the specification's 10 us, so there is no fix.
+    The controller must discard codes until then, since valid alone does not
+    mark them.
+
 6 Corners and mismatch
 ----------------------
 
