@@ -1,4 +1,4 @@
-* loop testbench: differential and common-mode loop gain of the integrator
+* loop testbench: differential, common-mode and local loop gains of the front end
 * ==============================================================================
 * loop.sp   integrator loop gain between the Gm cell and CDAC
 * ==============================================================================
