@@ -90,9 +90,9 @@ The macro has the ports below. Logic levels are vss and vdd.
    * - trim_cint[4:0]
      - input
      - Cint trim code, static
-   * - trim_offset[4:0]
+   * - trim_offset[5:0]
      - input
-     - offset trim in LSB, two's complement (-16 to +15), static
+     - offset trim in LSB, two's complement (-32 to +31), static
    * - code[7:0]
      - output
      - 128 for a zero interval, larger when ls_edge comes later
@@ -102,6 +102,7 @@ The macro has the ports below. Logic levels are vss and vdd.
    * - lost
      - output
      - high for one clk cycle instead of valid when a window ended with one edge
+       captured. An edge after the window end is never captured
 
 3 Operating conditions
 ----------------------
@@ -217,7 +218,9 @@ The front end is armed again before the eight bit cycles end, so a pair of
 edges every 250 ns converts without loss. An edge that comes while the front
 end is not armed is ignored, so a pair that straddles the re-arm gives lost.
 A window with one edge captured ends as any other and gives lost, and code
-keeps its value.
+keeps its value. The capture flip-flops take an edge only while the window is
+open, so a second edge that comes after the window end, even before sar_ctrl
+has seen win_done, also gives lost.
 
 5 Results
 ---------
@@ -401,7 +404,7 @@ tester.
    rounded half up, as the offset word.
 
 A die is rejected when a reading is clipped (0 or 255), missing or not
-monotonic, when the offset trim lies outside -16 to +15, or when the LSB read
+monotonic, when the offset trim lies outside -32 to +31, or when the LSB read
 in step 5 is more than 2 % from 20 ps.
 
 On a tester N is 64. A reading then has a noise of about 0.06 LSB rms

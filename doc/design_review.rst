@@ -469,3 +469,103 @@ gives each with the answer taken here.
      - Accepted. The window stays within 15 % of 300 LSB at every corner,
        which is what the timing block needs.
      - timing bench at every corner
+
+6 Review of the whole macro
+---------------------------
+
+The whole macro as it landed with the error model, the logic bench, the
+flow and the datasheet (commit 1f53689) was reviewed by working concrete
+cases through the model, the logic, the drawn core, the benches and the
+datasheet. Each case below makes a figure or a document claim more than the
+macro does. Rows 1 to 8 were repaired in the circuits, benches, logic and
+model, and the cover column names the test or run that can now fail where
+the design is wrong. Figures are from the extracted core unless marked
+model or schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The fit read the integrator deck at 0, +0.4 and ±2 ns only, so the
+       model was a line plus an edge term. Block figures of a front end that
+       loses 4 LSB between 2 and 2.4 ns printed an INL of 0.00 LSB where the
+       true transfer has 3.18 LSB, and an odd cubic 3.6 % short at 2 ns
+       printed 0.68 against 2.49 LSB. model_agreement compared the codes at
+       the two intervals that set the line, so it read 0.
+     - high
+     - The integrator deck runs 0, ±0.6, ±1.2, ±1.8, ±2 and ±2.4 ns in one
+       run. The charge and the held output, with the OTA's gain over the
+       output swing, are taken piecewise through the simulated intervals,
+       and ±2 ns are left out of the fit, so the agreement compares a
+       prediction with the transistors. The two front ends now print 2.62
+       and 2.32 LSB (model).
+     - tests/test_model.py (both front ends); model bench at every corner
+       (inl, model_agreement)
+   * - 2
+     - Eight one-line slips in the fit and the model (the skew sign, the
+       negative share off by 2, the reference Cint doubled, the sign of the
+       edge charge, the drawn CDAC weights divided, the sign of the edge
+       term, the leakage sign and the top-plate kT/C halved) each left every
+       test passing.
+     - medium
+     - A test builds the block figures of a known die with edge charge,
+       skew, unequal shares and leakage and checks that the fit recovers
+       every parameter, and the noise of equation (5) is checked against a
+       hand computation. Each of the eight slips, applied to a copy, and the
+       leakage sign in the fit now fail a test.
+     - tests/test_model.py
+   * - 3
+     - The Monte Carlo's offset rested on a typed budget of 0.5 LSB for the
+       OTA, CMFB, bias and level shifters and gave a sigma of 2.3 to 3.6
+       LSB, against 6.9 LSB over ten whole-circuit samples, so the yield
+       that it printed did not hold.
+     - medium
+     - Each model die's offset is drawn from mismatch runs at 20 seeds of
+       a zero-interval deck of the whole front end with its own timing
+       block (benches/model_offset.sp), with the CDAC and comparator decks.
+       The integrator deck alone, driven by kit buffers, gave 3.9 LSB; the
+       timing block doubles the spread. The typed budget is gone, and the
+       remaining typed parameters are named in the error model document.
+       Offset sigma 7.0 to 7.7 LSB (model), which matches the whole
+       circuit.
+     - `make model-mc` (Error model, section 4)
+   * - 4
+     - The offset trim of -16 to +15 LSB held about 2.3 sigma of the
+       whole-circuit offset, so about 2.4 % of dies would be rejected (0.2
+       to 17 % at 90 % confidence).
+     - medium
+     - Block shares at tt over eight seeds: gm_cell 5.96 LSB, timing
+       1.13, ota 0.80, comparator 0.46, level_shifter 0.19, every other
+       block 0.01 or less. The drawn Gm cell carries about 95 % of the
+       variance and is far above the 1.2 LSB of the plan's budget, and
+       halving it would take four times the area of its matched devices.
+       The offset section was widened instead to six bits (-32 to +31),
+       its MSB four top-plate units taken from the CDAC's attenuation, so
+       the codes per volt stay at 161.25. The range holds 4.6 sigma of the
+       ten-sample sigma, about 4.5 ppm rejected (up to 0.53 % at 90 %
+       confidence).
+     - trim bench at every corner (trim_lsb, zero_code_mismatch,
+       zero_code_corners); Mismatch, section 3
+   * - 5
+     - The capture flip-flops kept D high while armed, so a second edge
+       after the window end but before sar_ctrl took win_done counted as a
+       pair. In the logic bench 21 of 102 late cases raised valid with code
+       0 or 255, and the bench checked no counts, because its reference read
+       the captures through the same two-flop stage as the RTL. On
+       transistors an ls edge 9.7 ns after hs gave valid with code 0.
+     - medium
+     - Each capture flip-flop's D is its own output or the open window (one
+       kit or2_1 per side and an inverter from the window end), so a late
+       edge is never captured. The reference decides both captures from
+       the capture times against the window end, and every abnormal case
+       of the logic bench checks its counts. The transistor abnormal bench
+       adds a second edge 3 ns after the window end in both orders, which
+       gives lost.
+     - logic bench; abnormal bench at tt (abnormal_late_lost,
+       abnormal_late_valid); timing deck

@@ -118,10 +118,10 @@ The macro has the ports below. Logic levels are vss and vdd.
 | rst_n            | input     | asynchronous reset of the logic, active low |
 | hs_edge, ls_edge | input     | a rising edge marks the high-side or low-side event |
 | trim_cint[4:0]   | input     | Cint trim code, static |
-| trim_offset[4:0] | input     | offset trim in LSB, two's complement, static |
+| trim_offset[5:0] | input     | offset trim in LSB, two's complement (-32 to +31), static |
 | code[7:0]        | output    | 128 for a zero interval, larger when ls_edge is later |
 | valid            | output    | high for one clk cycle after every conversion with both edges |
-| lost             | output    | high for one clk cycle instead of valid when a window ended with one edge |
+| lost             | output    | high for one clk cycle instead of valid when a window ended with one edge captured; an edge after the window end is never captured |
 
 ## 4 Blocks
 
@@ -133,14 +133,14 @@ and one output vector).
 
 | Block         | Contents |
 |---------------|----------|
-| timing        | kit flip-flops capture the edges; twin NOR gates release the presets and the integrator reset together; two dlygate4sd3_1 per side delay each step; an RC window of 38 res_high_po segments and a half-size copy of the Cint bank ends the integration |
+| timing        | kit flip-flops capture the edges, their D gated by the open window so that no edge after the window end is captured; twin NOR gates release the presets and the integrator reset together; two dlygate4sd3_1 per side delay each step; an RC window of 38 res_high_po segments and a half-size copy of the Cint bank ends the integration |
 | level_shifter | per side, a cap_mim_m3_1 divider stepped by an inverter supplied from vref (Va about 0.23 V at tt), preset to v_init |
 | gm_cell       | NMOS pair of 20 fingers of 4/0.5 per side in moderate inversion on one res_high_po segment per side (gm about 2.8 times 1/R), split tails, low-Vt loads biased from an in-cell replica, neutralization capacitors, steering switches. Drawn |
-| bias          | constant-gm cell on res_high_po segments started from ibias; v_init, v_vg, buffered v_cm; currents for the OTA and the CMFB |
+| bias          | constant-gm cell on res_high_po segments started from ibias; v_init, v_vg, v_cm buffered by a super source follower whose drain node carries 4 pF as its dominant pole; currents for the OTA and the CMFB |
 | ota           | fully differential folded cascode with NMOS inputs and low-Vt reset switches, 54 dB at tt. Drawn |
 | cmfb          | outputs sensed through 1.2 MOhm in parallel with 50 fF, one low-Vt pair into the OTA sinks and a dc servo on 1 pF; the reset only shorts the outputs, through 32 um of low-Vt NMOS and PMOS. Drawn |
 | trim_bank     | per side, a fixed cap_mim_m3_1 and 31 units in binary groups, 0.673 to 1.299 of the nominal Cint of 641.6 fF in steps of 2.02 % (extracted), switched on the virtual-ground side. Drawn |
-| cdac          | 8-bit split differential array of 2 um cap_mim_m3_1 units with a 5-bit offset section, low-Vt transfer gates, bottom-plate drivers of equal strength per unit |
+| cdac          | 8-bit split differential array of 2 um cap_mim_m3_1 units with a 6-bit offset section (its MSB four top-plate units), low-Vt transfer gates, bottom-plate drivers of equal strength per unit |
 | comparator    | StrongARM with a NOR latch, strobed on the falling clk edge |
 
 The Gm cell, the OTA, the CMFB and the trim bank are drawn by
@@ -177,7 +177,7 @@ takes a tester object, so the same code drives ngspice or a production tester.
    neighbouring code on the side of the error, fit the LSB against the code,
    and keep the code closest to 20 ps.
 4. Set trim_offset to minus the mean of the two codes less 128, rounded half
-   up. Reject the die if that lies outside -16 to +15.
+   up. Reject the die if that lies outside -32 to +31.
 5. Convert plus and minus 1.6 ns once more, and store the mean of the two
    codes less 128, rounded, as the offset word that the controller subtracts.
 
@@ -200,11 +200,12 @@ the held integrator output by up to 0.95 LSB against a 20 ps step
 | convert  | trim at 27 C and 1.8 V on the corner's process, then zero and nine intervals at the corner | line_error_lsb, fit_residual_lsb, lsb_error_pct, zero_error_lsb |
 | trim     | the production trim at 27 C and 1.8 V over five mismatch samples, then a zero interval at the corner with each sample's trim and offset word | lsb_error_pct, pretrim_lsb_ps, zero_error_lsb |
 | small    | nine intervals from -0.2 to +0.2 ns at the nominal trim | falling_steps |
-| noise    | the trim code chosen at 27 C from the held output, then .noise of the front end in its integrating state and of each sampling switch in its on state, plus the comparator, in the LSB that the same run measures | precision_lsb |
-| loop     | .ac loop gain of the OTA and of the common-mode loop in reset, integrating, hold and transfer, each also at +-0.375 V per side, with the real Gm cell and CDAC around them | phase_margin_deg, cm_phase_margin_deg, ota_dc_gain_db, integrator_gain_error_pct |
+| noise    | the trim code chosen at 27 C and 1.8 V from the held output with the production bank map, then .noise of the front end in its integrating state and of each sampling switch in its on state, plus the comparator, in the LSB that the same run measures | precision_lsb |
+| loop     | .ac loop gain of the OTA, of the common-mode loop, of the Gm cell's drain hold loop (vbp) and of the v_cm follower (ycm) in reset, integrating, hold and transfer, each also at +-0.375 V per side, with the real Gm cell and CDAC around them; alctac/loops.py opens the two local loops in a copy of the block netlists | phase_margin_deg, cm_phase_margin_deg, hold_phase_margin_deg, follower_phase_margin_deg, their unity-gain frequencies, ota_dc_gain_db, integrator_gain_error_pct |
 | startup  | a supply ramp, a bias core held at zero current and a late ibias, against the dc operating point | settle_us, tail_ua, tail_ratio |
+| wakeup   | the whole macro powered up from 0 V in 1 us, with ibias present and with ibias 1 us after vdd reaches 1.7 V, with +1.6 ns pairs at 4 MS/s against the settled code at trim_cint 12 | wakeup_us, late_error_lsb |
 | power    | ten back-to-back conversions at 4 MS/s; the logic is added as an estimate from its 43 flip-flops | power_mw, valid_count, lost_count |
-| abnormal | simultaneous edges, a lone hs edge, a lone ls edge and a normal pair | valid_count, lost_count, order_errors, simultaneous_offset_lsb |
+| abnormal | simultaneous edges, a lone hs edge, a lone ls edge, a normal pair, and a second edge 3 ns after the window end in both orders | valid_count, lost_count, order_errors, simultaneous_offset_lsb |
 | idle     | the front end held in reset for 10 us, over mismatch | out_cm_error_mv |
 | model    | block decks at the corner (Gm cell, timing, integrator, CDAC, comparator, MIM values with and without mismatch), the error model of alctac/model.py, its production trim at 27 C, and one whole-circuit transient at -2 and +2 ns with that trim | inl_lsb, dnl_lsb, agreement_lsb |
 | logic    | the self-checking testbench of sar_ctrl against a cycle model, and the reset test, in Icarus | failures, reset_unknowns |
