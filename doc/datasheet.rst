@@ -407,6 +407,14 @@ A die is rejected when a reading is clipped (0 or 255), missing or not
 monotonic, when the offset trim lies outside -32 to +31, or when the LSB read
 in step 5 is more than 2 % from 20 ps.
 
+The offset before the trim has a sigma of 6.9 LSB over ten mismatch samples
+at 27 C on the ss process (5.0 to 11.3 LSB at 90 % confidence) and 5.5 LSB
+over forty at tt (doc/mismatch.rst section 3, whole circuit on
+transistors). The offset range therefore holds 4.6 sigma of the larger
+figure, and the trim is expected to reject about 4.5 ppm of dies for their
+offset (up to 0.53 % at the 90 % confidence bound of the sigma), assuming
+a normal offset. About 95 % of the offset variance comes from the Gm cell.
+
 On a tester N is 64. A reading then has a noise of about 0.06 LSB rms
 (0.34 LSB of analog precision and the quantization, over 8), which leaves
 0.05 % of error in the LSB estimate of step 2 and breaks the tie that a
@@ -467,7 +475,10 @@ each CDAC capacitor's own value, the comparator's threshold and the noise of
 every source. The model bench takes every parameter from short block
 simulations at the corner, with the drawn blocks extracted, trims the model
 die with the production procedure at 27 C and 1.8 V, and converts -2 and
-+2 ns with that trim on the whole circuit at the same corner. INL and DNL
++2 ns with that trim on the whole circuit at the same corner. The charge and
+the held output are taken piecewise through the integrator deck at 0, ±0.6,
+±1.2, ±1.8 and ±2.4 ns. The runs at -2 and +2 ns are left out of the fit, so
+the agreement compares a prediction with the transistors. INL and DNL
 come from the code transition levels over -2.4 to +2.4 ns against their
 least-squares line, worst over the nominal CDAC and five drawn with the
 kit's mismatch.
@@ -544,12 +555,13 @@ computed from the netlist. The precision row itself comes from .noise of the
 transistors (section 5).
 
 A Monte Carlo of the model over 1000 dies at each corner (`make model-mc`,
-doc/model.rst section 4) trimmed every die within the offset range and
-clipped none at ±2.4 ns. Its offset spread (2.3 to 3.6 LSB sigma before the
-trim) rests on mismatch runs of the Gm cell and comparator and on budget
-figures for the other blocks. It understates the spread of the whole circuit,
-whose trim offsets span -12 to +10 over ten samples at the slow corners
-(doc/mismatch.rst).
+doc/model.rst section 4, run on commit db0a9ac) draws each die's offset from
+mismatch runs at 20 seeds of the whole front end with its timing block, a
+sigma of 5.2 to 5.4 LSB before the trim. Every die trims within the offset
+range of -32 to +31 and none clips at ±2.4 ns (model). The whole circuit on
+transistors gives an offset sigma of 6.9 LSB over ten samples on the ss
+process and 5.5 LSB over forty at tt (doc/mismatch.rst). The noise of the Gm
+cell, OTA and comparator in the model is typed from the plan's budget.
 
 9 Logic
 -------
@@ -560,8 +572,10 @@ Its own benches are described in doc/logic.rst. A self-checking testbench
 compares it with an independent cycle model of the sequence in twelve groups
 of cases (every held value, lone and simultaneous edges, windows at 80 phases
 of the clock, edges during a conversion, reset during a conversion and bursts
-up to 10 MS/s), and a reset test drives every input unknown and counts unknown
-outputs. The stock OpenROAD flow of the tools places and routes it on
+up to 10 MS/s). The cycle model decides that both edges were captured from
+the capture times against the window end, not from the logic's own
+synchronisers, and every abnormal case checks its counts of valid and lost.
+A reset test drives every input unknown and counts unknown outputs. The stock OpenROAD flow of the tools places and routes it on
 sky130hd, and OpenSTA times the routed netlist with a 5 % derate at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The kit
 has no slow Liberty at 125 C, so the slow corner runs 0.1 V below the lowest

@@ -569,3 +569,44 @@ model or schematic.
        gives lost.
      - logic bench; abnormal bench at tt (abnormal_late_lost,
        abnormal_late_valid); timing deck
+   * - 6
+     - benches/noise.sp chose its trim code with the first bank map,
+       0.77 + 0.0185 x code, after the bank had moved to 0.673 + 0.0202 x
+       code, so its die trimmed to codes 11, 1, 1 and 24 at tt, slow_hot,
+       slow_cold and fast_cold where the production trim gives 12, 4, 4
+       and 26.
+     - low
+     - The bench uses the production map at 27 C and 1.8 V and picks 12,
+       4, 4 and 22. At fast_cold the LSB that it reads from the held output
+       at code 16 is 17.79 ps against 16.67 to 17.11 ps from the codes of
+       the trim bench, so it stays four codes low. The precision there is
+       0.2545 LSB rms with code 22 and 0.2486 with code 26 forced, so the
+       figure errs on the safe side. Listed in signoff/pending.
+     - noise bench at every corner (precision)
+   * - 7
+     - The Gm cell's drain hold loop (vbp) and the v_cm follower had no
+       loop bench. Opened, the follower had 26 degrees of phase margin at
+       tt and 9 at fast_cold, with two low poles at v_cm and at the
+       follower's drain (ycm).
+     - high
+     - alctac/loops.py opens both loops in a copy of the block netlists,
+       and the loop bench measures them with the probes of the OTA's loop
+       in every state. A 4 pF MIM from ycm to vss makes that node the
+       dominant pole. The hold loop reads 80.5 to 89.2 degrees and the
+       follower 71.7 to 75.6 degrees over the four corners (signoff sim,
+       extracted core).
+     - loop bench at every corner (hold_phase_margin,
+       follower_phase_margin)
+   * - 8
+     - benches/startup.sp held the bias core and the Gm cell with the OTA
+       and the CMFB replaced by diodes, so the start-up of the CMFB's servo
+       and of the OTA's common-mode loop, both self-biased, was not shown.
+     - medium
+     - A wake-up bench powers the whole macro up from 0 V in 1 us, with
+       ibias present and with ibias 1 us after vdd reaches 1.7 V, and
+       converts +1.6 ns at 4 MS/s against the settled code. The macro
+       converts within 2 LSB 0.61 to 0.87 us after vdd reaches 1.7 V
+       (signoff sim, extracted core). Before that, while the servo slews,
+       conversions raise valid with codes anywhere from 0 to 255, which
+       the datasheet tells the controller to discard.
+     - wakeup bench at every corner (wakeup_time, wakeup_late_ibias)

@@ -716,4 +716,7 @@ with `signoff sim`, with the drawn blocks extracted.
     comparator decks. The typed budget is gone. The model now gives an
     offset sigma of 7.0 to 7.7 LSB, and 2.4 to 4.2 % of its dies fall
     outside the offset range of -16 to +15 (1000 dies a corner, model), so
-    the earlier yield of 100 % did not hold.
+    the earlier yield of 100 % did not hold. With the six-bit offset
+    section of 6.8, `make model-mc` on commit db0a9ac (other seeds' dies,
+    because the v_cm follower's new capacitor reorders the draws) gives 5.2
+    to 5.4 LSB and trims every die (Error model, section 4).

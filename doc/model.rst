@@ -63,8 +63,8 @@ leakage per ns and ``V_x`` the integrator's own output offset. The hold time
 
 The top plates sample ``V_h`` with gain ``g_s`` and offset v_s. The offset section
 shifts them by O(t) when it returns from m + t to m units (t is
-``trim_offset``, and m is minus its lowest value in the production trim, 16
-for -16 to +15), and data bit k lowers them by ``w_k`` when it is set. Starting from
+``trim_offset``, and m is minus its lowest value in the production trim, 32
+for -32 to +31), and data bit k lowers them by ``w_k`` when it is set. Starting from
 the sampling word S = 1000 0000, the SAR keeps bit k, from 7 down to 0, when::
 
     (4)  u - sum_j w_j (b_j - S_j) > 0
@@ -244,15 +244,15 @@ bench runs of section 3 fitted (build/model/CORNER, the folders that ``make
 model-corners`` writes). Each die gets an offset, a CDAC draw and the noise
 of equation (5), and the same draw is used for its 27 C die, which the
 production trim trims, and for its corner die, which converts. The run below
-was made on commit 9051a3d with the four folders of section 3, the mismatch
-decks two at a time.
+was made by ``make model-corners`` and ``make model-mc`` on commit db0a9ac,
+which has the six-bit offset section, the mismatch decks two at a time.
 
 The offset is drawn from the kit's mismatch through the whole front end. At
 27 C and 1.8 V on the tt process, with the header of the tt run,
 benches/model_offset.sp (both edges at once through the timing block, the
 level shifters, Gm cell, OTA, CMFB, trim bank and bias, with the CDAC and
 comparator as load), the CDAC deck and the comparator deck are run once
-without mismatch and once for each of seeds 1 to 20 (63 runs, 380 CPU s).
+without mismatch and once for each of seeds 1 to 20 (63 runs, 454 CPU s).
 Each deck draws its own mismatch, so a seed is not one die across the
 decks, and only the spread of each figure against the run without mismatch
 is used. The table below gives those spreads (model, from schematic and
@@ -261,8 +261,8 @@ extracted blocks).
 ======================================================  ==============  ===========
 Source                                                  Sigma           Sigma (LSB)
 ======================================================  ==============  ===========
-Held output at the zero interval (whole front end)      45.9 mV         7.39
-Comparator threshold less the CDAC's sampling offset    1.50 mV         0.24
+Held output at the zero interval (whole front end)      31.4 mV         5.06
+Comparator threshold less the CDAC's sampling offset                    0.23
 ======================================================  ==============  ===========
 
 The LSB of the held output is taken at trim code 16 before the trim. Each
@@ -270,41 +270,42 @@ model die draws the two as independent normal figures with these sigmas and
 zero mean, and nothing is typed for any block. The CDAC units get the kit's
 MIM mismatch (0.235 % for one 2 um unit). The seed of the die draws is
 20261222, and 1000 dies were drawn at each corner. The table below gives the
-results (model), with the offset range of the production trim, -16 to +15.
+results (model), with the offset range of the production trim, -32 to +31.
 
 =========  ==============  ===============  ========  =======  ===============  ============
 Corner     Offset before   trim_offset      Rejected  Clipped  Trimmed LSB      Precision at
            trim, sigma     sigma, range     by trim   at       error (%)        2 ns, worst
            (LSB)                                      2.4 ns                    (LSB rms)
 =========  ==============  ===============  ========  =======  ===============  ============
-tt         7.03            6.57, -16 to 15  24        0        -1.20 to +1.11   0.423
-slow_hot   7.04            6.54, -16 to 15  24        0        +5.97 to +6.17   0.500
-slow_cold  7.04            6.54, -16 to 15  24        0        -0.05 to +0.13   0.490
-fast_cold  7.67            6.87, -16 to 15  42        0        -3.74 to -2.19   0.360
+tt         5.29            5.30, -15 to 16  0         0        -1.15 to +1.15   0.425
+slow_hot   5.16            5.17, -15 to 16  0         0        +5.98 to +6.18   0.500
+slow_cold  5.16            5.17, -15 to 16  0         0        -0.07 to +0.12   0.489
+fast_cold  5.43            5.44, -16 to 17  0         0        -3.76 to -2.17   0.361
 =========  ==============  ===============  ========  =======  ===============  ============
 
 The offset is given in codes at trim code 16 before the trim, so it scales
-with the pre-trim LSB of each process. The trim rejects 2.4 % of the dies
-at tt and on the slow process and 4.2 % on the fast process, because their
-offset lies outside the offset range, and no die that trims clips at
--2.4 or +2.4 ns, a yield of 97.6 and 95.8 % (model). The trim offsets of
-the ten samples of the whole circuit on transistors in Mismatch, section 1
-(at ss), are -12, -6, -3, +5, +9, -4, +2, +3, +10 and -1, a sigma of
-6.9 LSB, which the model's spread now matches. The range is read from the
-production trim, so a wider offset section changes this yield when the
-Monte Carlo is run again.
+with the pre-trim LSB of each process. Every die trims and none clips at
+-2.4 or +2.4 ns, a yield of 100 % at every corner (model). Twenty seeds
+give the sigma within about 16 % (one standard error). The same deck on
+commit 9051a3d, before the offset section grew and before the v_cm follower
+gained its capacitor, gave 7.39 LSB over seeds 1 to 20. The added
+capacitor changes the order of the mismatch draws, so the seeds there and
+here are different dies, and the two sigmas differ by about what two sets
+of twenty draws can. The trim offsets of the ten samples of the whole
+circuit on transistors in Mismatch, section 1 (at ss), give 6.9 LSB, and
+the whole circuit at tt over forty seeds 5.48 LSB (Mismatch, section 2).
+On the 5-bit range of -16 to +15 the run of 9051a3d rejected 2.4 % of the
+dies at tt and on the slow process and 4.2 % on the fast process.
 
-Most of the spread comes from the timing block. The zero-interval run of
-the integrator deck, whose steps come from kit buffers at the same instant,
-gave a held-output sigma of 24.2 mV (3.90 LSB) over the same seeds, and the
-timing deck a step skew of 25.0 ps sigma (1.25 LSB), 25 mV together
-(commit 18009d0, which drew the offset from those). benches/frontend.sp cut
-to its zero interval, which also drives the front end from the timing
-block, gave 47.2 mV over the same seeds in a scratch run. In that run the
-held offset follows the charge of the Gm cell (correlation 0.997), and the
-skew of the two steps at half swing (16 ps sigma) explains only part of it
-(correlation 0.46). The part of the timing block that adds the rest has not
-been isolated.
+The zero-interval run of the integrator deck, whose steps come from kit
+buffers at the same instant, gave a held-output sigma of 24.2 mV (3.90 LSB)
+over seeds 1 to 20 on commit 18009d0, about half of what the deck with the
+timing block gave on the same commit. Mismatch switched on in one block at
+a time through the whole macro (Mismatch, section 2) puts about 95 % of the
+offset variance in the Gm cell and 1.13 LSB in the timing block, so the
+difference lies in how the two decks drive the front end rather than in the
+timing block's own mismatch. Which part of the drive it is has not been
+isolated.
 
 The precision excludes quantization. It rests on the typed noise of the Gm
 cell, the OTA and the comparator (section 2), with the kT/C of the
