@@ -23,8 +23,11 @@
 vdd      vdd       0 {vdd}
 vrefs    vref_src  0 {vref}
 rref     vref_src  vref 20
+* The bias source has a finite output impedance. Without it the first step
+* of the 27 C trim run stalled at ibias_src on the 1.7 V corners.
 iibias   vdd       ibias_src {ibias}
 ribias   ibias_src ibias 1k
+roibias  vdd       ibias_src 100meg
 
 * vref decoupling, 20.5 pF
 xdec1  vref 0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45

@@ -364,6 +364,16 @@ around the comparator, at the named corners.
     The controller must discard codes until then, since valid alone does not
     mark them.
 
+5.12 Noise bench stalled in its first step at 1.7 V
+    After the sixth offset bit was wired into benches/noise.sp, its trim run
+    at 27 C and 1.8 V stopped at 0.5 ps with "Timestep too small" at
+    ibias_src on the slow_hot and slow_cold corners, whose supply is 1.7 V,
+    and the precision row had no value there in the first CI run of the
+    change. The bias current came from an ideal source through 1 kOhm. It
+    now also has an output impedance of 100 MOhm to vdd, which changes
+    ibias by about 0.1 %, and the bench runs at all four corners with the
+    same trim codes and precision within 0.003 LSB of the runs before.
+
 6 Corners and mismatch
 ----------------------
 
