@@ -222,16 +222,25 @@ keeps its value. The capture flip-flops take an edge only while the window is
 open, so a second edge that comes after the window end, even before sar_ctrl
 has seen win_done, also gives lost.
 
+After power-up the macro converts within 2 LSB of its settled code 0.61 to
+0.87 us after vdd reaches 1.7 V at the four corners, with ibias present from
+the start, and 0.87 to 1.37 us after ibias arrives when ibias comes late
+(wake-up bench, +1.6 ns pairs at 4 MS/s, rst_n released 30 ns after vdd
+reaches 1.7 V). Until then the common-mode servo of the integrator is still
+slewing, and conversions can raise valid with any code, so the controller
+must discard the codes of the first 1 us after vdd reaches 1.7 V, or 1.5 us
+after ibias arrives.
+
 5 Results
 ---------
 
-The table below gives the specification's rows from `signoff run
-signoff/alctac.toml`, run by `.ci/run` in a fresh clone with an empty HOME on
-commit 1511f6f. Later commits change no circuit, bench deck or model, and
-were not run through `.ci/run` again. The drawn blocks (gm_cell, ota, cmfb and trim_bank) are
-simulated from their extracted layout, capacitance only, and the other blocks
-from their schematics. The error model rows come from the model. A range
-gives the least and greatest of the mismatch samples at that corner.
+The table below gives the specification's rows and some of the project's
+own rows from `signoff run signoff/alctac.toml`, run by `.ci/run` in a fresh
+clone with an empty HOME on commit b420420. The drawn blocks (gm_cell, ota,
+cmfb and trim_bank) are simulated from their extracted layout, capacitance
+only, and the other blocks from their schematics. The error model rows come
+from the model. A range gives the least and greatest of the mismatch samples
+at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -281,14 +290,14 @@ gives the least and greatest of the mismatch samples at that corner.
      - ±2
      - LSB
      - -1 to 0
+     - -2 to 0
+     - 0 to 1
      - 0
-     - -2 to 1
-     - -1 to 0
      - E
    * - Trimmed LSB at 27 C over five mismatch samples
      - ±2
      - %
-     - -1.23 to +0.63
+     - -0.62 to +0.63
      - -1.23 to +0.63
      - (slow die)
      - -0.62 to +0.63
@@ -296,18 +305,18 @@ gives the least and greatest of the mismatch samples at that corner.
    * - LSB before trim over five mismatch samples
      - reported
      - ps
-     - 20.92 to 21.48
-     - 26.02 to 26.67
+     - 21.05 to 22.22
+     - 26.02 to 27.35
      - (slow die)
-     - 16.67 to 17.11
+     - 16.67 to 17.49
      - E
    * - Single-shot precision at 2 ns, quantization excluded
      - 0.6
      - LSB rms
-     - 0.339
-     - 0.433
-     - 0.350
-     - 0.251
+     - 0.335
+     - 0.417
+     - 0.337
+     - 0.256
      - E
    * - OTA phase margin, integrating loop with the CDAC
      - 50
@@ -320,10 +329,34 @@ gives the least and greatest of the mismatch samples at that corner.
    * - Common-mode loop phase margin
      - 50
      - deg
-     - 70.3
-     - 78.3
+     - 70.0
+     - 78.0
+     - 71.4
+     - 61.7
+     - E
+   * - Gm cell drain hold loop phase margin (project row)
+     - 50
+     - deg
+     - 83.7
+     - 80.9
+     - 80.5
+     - 89.2
+     - E
+   * - v_cm follower phase margin (project row)
+     - 50
+     - deg
+     - 72.5
+     - 75.4
+     - 75.6
      - 71.7
-     - 62.1
+     - S
+   * - Wake-up from vdd at 1.7 V to good codes (project row)
+     - 10
+     - us
+     - 0.863
+     - 0.867
+     - 0.607
+     - 0.853
      - E
    * - Power at 4 MS/s
      - 5
@@ -336,30 +369,31 @@ gives the least and greatest of the mismatch samples at that corner.
    * - INL over ±2.4 ns
      - ±2
      - LSB
-     - 0.28
-     - 0.32
-     - 0.51
-     - 0.29
+     - 0.26
+     - 0.36
+     - 0.61
+     - 0.25
      - M
    * - DNL over ±2.4 ns (stretch)
      - ±0.5
      - LSB
      - 0.12
-     - 0.10
      - 0.11
-     - 0.13
+     - 0.12
+     - 0.14
      - M
    * - Model against transistors at ±2 ns
      - 2
      - LSB
-     - 1
+     - 0
      - 0
      - 1
      - 0
      - M, E
 
 In the last column, E marks the whole circuit with the drawn blocks
-extracted, and M the error model. The trimmed LSB misses the 4 % stretch row
+extracted, S a schematic block with the drawn blocks around it extracted,
+and M the error model. The trimmed LSB misses the 4 % stretch row
 at slow_hot. The slow dies are trimmed on the ss process at 27 C, so
 slow_hot and slow_cold share one trim run. The power includes 0.20 mW that
 is estimated for the logic from its flip-flop count.
@@ -498,43 +532,43 @@ The table below gives the model bench at each corner.
      - DNL (LSB)
      - LSB error (%)
    * - tt
-     - 13
-     - 28, 226
-     - 29, 226
-     - 1
-     - 0.28
+     - 12
+     - 26, 228
+     - 26, 228
+     - 0
+     - 0.26
      - 0.12
-     - +0.96
+     - -1.09
    * - slow_hot
      - 4
      - 33, 222
      - 33, 222
      - 0
-     - 0.32
-     - 0.10
-     - +5.95
+     - 0.36
+     - 0.11
+     - +5.97
    * - slow_cold
      - 4
      - 27, 227
      - 26, 228
      - 1
-     - 0.51
-     - 0.11
+     - 0.61
+     - 0.12
      - -0.13
    * - fast_cold
      - 26
      - 25, 230
      - 25, 230
      - 0
-     - 0.29
-     - 0.13
-     - -2.32
+     - 0.25
+     - 0.14
+     - -2.31
 
 The limits are 2 LSB for the agreement and the INL, and 0.5 LSB for the DNL
 (a stretch row). The figures are from the model bench in the CI run of
-section 5 (commit 1511f6f). The agreement compares model and transistors, and the other
+section 5. The agreement compares model and transistors, and the other
 figures come from the model. Most of the INL is a step at zero from a charge
-lost at the edges of an interval (1.1 to 2.2 fC).
+lost at the edges of an interval (0.9 to 2.2 fC).
 
 .. image:: model_linearity.png
 
@@ -566,7 +600,7 @@ cell, OTA and comparator in the model is typed from the plan's budget.
 9 Logic
 -------
 
-sar_ctrl is synthesisable SystemVerilog (rtl/sar_ctrl.sv) with 43
+sar_ctrl is synthesisable SystemVerilog (rtl/sar_ctrl.sv) with 44
 flip-flops. In every transistor bench it runs in ngspice through d_cosim.
 Its own benches are described in doc/logic.rst. A self-checking testbench
 compares it with an independent cycle model of the sequence in twelve groups
@@ -616,10 +650,17 @@ figures.
 - The trimmed LSB reads +8.30 % at the crossing of the ss process with low R
   and C at 125 C and 1.7 V (`make crossings`, doc/crossings.rst), against
   8 %.
-- One whole-circuit conversion costs 37.7 CPU s at tt in the CI run of commit
-  ad43de4 and 106.0 CPU s on the slower host of the run of section 5, against
-  the 15 CPU s aimed for. `.ci/run` took 82 minutes in that run, against 30.
+- One whole-circuit conversion costs 33.6 CPU s at tt in the CI run of
+  section 5, against the 15 CPU s aimed for. `.ci/run` took 44 minutes in
+  that run, against 30.
+- At fast_cold the noise bench trims its die to code 22 where the production
+  trim picks 26, because the LSB that it reads from the held output differs
+  from the one read from the codes. Its precision there is 0.256 LSB rms,
+  against 0.249 with code 26 forced.
 
 The following were not run for this datasheet: LVS and DRC of the routed
-sar_ctrl (the flow's own LVS target fails as installed), the convert bench at
-the crossings after the changes of the logic, and any measurement of silicon.
+sar_ctrl (the flow's own LVS target fails as installed), `make mismatch` and
+`make crossings` after the sixth offset bit, the window-gated captures and
+the v_cm follower's capacitor (their records in doc/mismatch.rst section 1
+and doc/crossings.rst are from commit 12c70b6), and any measurement of
+silicon.

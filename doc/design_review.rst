@@ -547,7 +547,8 @@ model or schematic.
        halving it would take four times the area of its matched devices.
        The offset section was widened instead to six bits (-32 to +31),
        its MSB four top-plate units taken from the CDAC's attenuation, so
-       the codes per volt stay at 161.25. The range holds 4.6 sigma of the
+       the codes per volt stay at 161.25 (cdac_gain deck, schematic). The
+       range holds 4.6 sigma of the
        ten-sample sigma, about 4.5 ppm rejected (up to 0.53 % at 90 %
        confidence).
      - trim bench at every corner (trim_lsb, zero_code_mismatch,
@@ -580,8 +581,9 @@ model or schematic.
        4, 4 and 22. At fast_cold the LSB that it reads from the held output
        at code 16 is 17.79 ps against 16.67 to 17.11 ps from the codes of
        the trim bench, so it stays four codes low. The precision there is
-       0.2545 LSB rms with code 22 and 0.2486 with code 26 forced, so the
-       figure errs on the safe side. Listed in signoff/pending.
+       0.256 LSB rms with code 22 (CI run of b420420) and 0.249 with code 26
+       forced in a scratch run, so the figure errs on the safe side. Listed
+       in signoff/pending.
      - noise bench at every corner (precision)
    * - 7
      - The Gm cell's drain hold loop (vbp) and the v_cm follower had no
@@ -593,8 +595,8 @@ model or schematic.
        and the loop bench measures them with the probes of the OTA's loop
        in every state. A 4 pF MIM from ycm to vss makes that node the
        dominant pole. The hold loop reads 80.5 to 89.2 degrees and the
-       follower 71.7 to 75.6 degrees over the four corners (signoff sim,
-       extracted core).
+       follower 71.7 to 75.6 degrees over the four corners (CI run of
+       b420420, extracted core).
      - loop bench at every corner (hold_phase_margin,
        follower_phase_margin)
    * - 8
@@ -606,7 +608,7 @@ model or schematic.
        ibias present and with ibias 1 us after vdd reaches 1.7 V, and
        converts +1.6 ns at 4 MS/s against the settled code. The macro
        converts within 2 LSB 0.61 to 0.87 us after vdd reaches 1.7 V
-       (signoff sim, extracted core). Before that, while the servo slews,
+       (CI run of b420420, extracted core). Before that, while the servo slews,
        conversions raise valid with codes anywhere from 0 to 255, which
        the datasheet tells the controller to discard.
      - wakeup bench at every corner (wakeup_time, wakeup_late_ibias)

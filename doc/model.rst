@@ -195,6 +195,12 @@ decks run a second time at 27 C and 1.8 V for the die that the trim uses,
 which takes the timing and comparator of the corner, because they move the
 offset by well under 0.2 LSB.
 
+In the CI run of commit b420420, with the six-bit offset section, the
+window-gated captures and the v_cm follower's capacitor, the model bench read
+INL 0.26, 0.36, 0.61 and 0.25 LSB, DNL 0.12, 0.11, 0.12 and 0.14 LSB and an
+agreement of 0, 0, 1 and 0 LSB at tt, slow_hot, slow_cold and fast_cold, with
+trim codes 12, 4, 4 and 26 (model and transistors).
+
 The integrator deck now runs thirteen transients where it ran six. At tt
 the block decks took 62.6 CPU s against 40.3 CPU s before the change, and
 the whole bench 126 CPU s against 113 CPU s (the same command on commit

@@ -36,11 +36,8 @@ ls_edge --+    RC window)            +-- level_shifter --+       ^        trim_b
 ## 2 Results
 
 The figures below were produced by `signoff run signoff/alctac.toml`, run by
-`.ci/run` in a fresh clone with an empty HOME on 2026-12-22 (commit 1511f6f).
-Later commits change documentation, plots, the plotting script, the benches'
-time-outs and one shared reader of 'NAME NUMBER' lines, and were not run
-through `.ci/run` again; pytest and the flow bench were run on them. The
-drawn blocks gm_cell, ota, cmfb and trim_bank are simulated from their
+`.ci/run` in a fresh clone with an empty HOME on 2026-12-23 (commit b420420).
+The drawn blocks gm_cell, ota, cmfb and trim_bank are simulated from their
 extracted layout (capacitance only) in every row, and the other blocks from
 their schematics. The inl and dnl rows come from the error model, and
 model_agreement compares it with the transistors. A range gives the least and
@@ -56,25 +53,29 @@ met are listed in signoff/pending.
 | lsb_drift_stretch | -4 to 4        | %       | -0.77           | **+6.07**       | -1.48           | -2.76           |
 | zero_code         | -2 to 2        | LSB     | -1              | 0               | 0               | 0               |
 | zero_code_mismatch | -2 to 2       | LSB     | -1 to 0         |                 |                 |                 |
-| zero_code_corners | -2 to 2        | LSB     | -1 to 0         | 0               | -2 to 1         | -1 to 0         |
-| trim_lsb          | -2 to 2        | %       | -1.23 to +0.63  | -1.23 to +0.63  | (slow_hot die)  | -0.62 to +0.63  |
-| pretrim_lsb       | reported       | ps      | 20.92 to 21.48  | 26.02 to 26.67  | (slow_hot die)  | 16.67 to 17.11  |
+| zero_code_corners | -2 to 2        | LSB     | -1 to 0         | -2 to 0         | 0 to 1          | 0               |
+| trim_lsb          | -2 to 2        | %       | -0.62 to +0.63  | -1.23 to +0.63  | (slow_hot die)  | -0.62 to +0.63  |
+| pretrim_lsb       | reported       | ps      | 21.05 to 22.22  | 26.02 to 27.35  | (slow_hot die)  | 16.67 to 17.49  |
 | zero_monotonic    | at most 0      | count   | 0               |                 | 0               |                 |
-| precision         | at most 0.6    | LSB rms | 0.339           | 0.433           | 0.350           | 0.251           |
+| precision         | at most 0.6    | LSB rms | 0.335           | 0.417           | 0.337           | 0.256           |
 | phase_margin      | at least 50    | deg     | 70.3            | 70.5            | 67.6            | 71.1            |
-| cm_phase_margin   | at least 50    | deg     | 70.3            | 78.3            | 71.7            | 62.1            |
-| startup_time      | at most 10     | us      | 0.341           | 0.359           | 0.421           | 0.322           |
+| cm_phase_margin   | at least 50    | deg     | 70.0            | 78.0            | 71.4            | 61.7            |
+| hold_phase_margin | at least 50    | deg     | 83.7            | 80.9            | 80.5            | 89.2            |
+| follower_phase_margin | at least 50 | deg    | 72.5            | 75.4            | 75.6            | 71.7            |
+| startup_time      | at most 10     | us      | 0.341           | 0.360           | 0.421           | 0.322           |
 | startup_current   | at least 1     | uA      | 612             | 671             | 438             | 589             |
 | startup_operating_point | 0.99 to 1.01 | ratio | 1.000         | 1.000           | 1.000           | 1.000           |
+| wakeup_time       | at most 10     | us      | 0.863           | 0.867           | 0.607           | 0.853           |
+| wakeup_late_ibias | -2 to 2        | LSB     | 0               | 0               | 0               | 0               |
 | power             | at most 5      | mW      | 4.05            |                 |                 |                 |
-| idle_common_mode  | -25 to 25      | mV      | -3.9 to 3.6     | -8.3 to 0.2     | -6.2 to 1.4     | -2.3 to 5.0     |
-| inl               | -2 to 2        | LSB     | 0.28            | 0.32            | 0.51            | 0.29            |
-| dnl (stretch)     | -0.5 to 0.5    | LSB     | 0.12            | 0.10            | 0.11            | 0.13            |
-| model_agreement   | at most 2      | LSB     | 1               | 0               | 1               | 0               |
+| idle_common_mode  | -25 to 25      | mV      | -7.5 to 0.7     | -9.7 to -1.1    | -10.2 to -1.9   | -5.9 to 2.2     |
+| inl               | -2 to 2        | LSB     | 0.26            | 0.36            | 0.61            | 0.25            |
+| dnl (stretch)     | -0.5 to 0.5    | LSB     | 0.12            | 0.11            | 0.12            | 0.14            |
+| model_agreement   | at most 2      | LSB     | 0               | 0               | 1               | 0               |
 | logic_bench       | at most 0      | count   | 0               |                 |                 |                 |
 | logic_reset       | at most 0      | count   | 0               |                 |                 |                 |
-| flow_setup        | at least 0     | ns      | 2.258           |                 |                 |                 |
-| flow_hold         | at least 0     | ns      | 0.082           |                 |                 |                 |
+| flow_setup        | at least 0     | ns      | 2.271           |                 |                 |                 |
+| flow_hold         | at least 0     | ns      | 0.080           |                 |                 |                 |
 | flow_route        | at most 0      | count   | 0               |                 |                 |                 |
 
 Bold figures miss their limit. lsb_drift_stretch is a stretch row and gates
@@ -83,21 +84,28 @@ row with samples and no corners at tt alone, so the locked zero_code_mismatch
 sees tt only, and this row holds the same figure at every corner.
 transfer_line is met without margin. The codes lie within 0.43 LSB of their
 best-fit line, and the rest is the trim's quantization (doc/design_review.rst
-section 3, row 4). The trim codes over the five samples are 12 and 13 at
-tt, 4 and 5 on the slow dies and 26 and 27 on the fast dies. The project's
-rows for abnormal inputs (two valid, two lost, in order, zero code for
-simultaneous edges) and for ten back-to-back conversions at 4 MS/s (ten
-valid, no lost) are met at tt. The power includes 0.20 mW estimated for the
-logic. The flow rows are the worst of the slow and fast Liberty corners with
-5 % derate, as doc/logic.rst describes. The configurations of the drawn
-blocks end SIGNOFF PASS, and all four planted faults are caught.
+section 3, row 4). The trim codes over the five samples are 11 to 13 at tt,
+3 to 5 on the slow dies and 24 to 27 on the fast dies, and their offset
+trims lie within -5 to +4. The project's rows for abnormal inputs (two
+valid, two lost, in order, zero code for simultaneous edges, and lost with
+no valid for a second edge 3 ns after the window end in both orders) and
+for ten back-to-back conversions at 4 MS/s (ten valid, no lost) are met at
+tt. The power includes 0.20 mW estimated for the logic. The flow rows are
+the worst of the slow and fast Liberty corners with 5 % derate, as
+doc/logic.rst describes. The configurations of the drawn blocks end SIGNOFF
+PASS, and all four planted faults are caught. The whole of `.ci/run` took
+44 minutes (2629 s) on 8 cores.
 
-Outside CI, `make mismatch` (ten samples at slow_hot and slow_cold,
-doc/mismatch.rst) meets every convert row on every sample, and `make
-crossings` (doc/crossings.rst) meets every row of the short benches at the
-five crossings. The convert bench at three crossings reads +8.30 % of LSB
-drift at ss with low R and C at 125 C and 1.7 V, which is listed in
-signoff/pending.
+`make model-corners` and `make model-mc` on commit db0a9ac, whose circuits
+are those of the run above, trim every one of 1000 model dies at each
+corner within the offset range (doc/model.rst section 4). `make mismatch`
+(doc/mismatch.rst) and `make crossings` (doc/crossings.rst) were last run on
+commit 12c70b6, before the sixth offset bit, the window-gated captures and
+the v_cm follower's capacitor, and were not run again. On those circuits
+they met every convert row on every sample and every row of the short
+benches at the five crossings, and the convert bench at three crossings read
++8.30 % of LSB drift at ss with low R and C at 125 C and 1.7 V, which is
+listed in signoff/pending.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
@@ -204,7 +212,7 @@ the held integrator output by up to 0.95 LSB against a 20 ps step
 | loop     | .ac loop gain of the OTA, of the common-mode loop, of the Gm cell's drain hold loop (vbp) and of the v_cm follower (ycm) in reset, integrating, hold and transfer, each also at +-0.375 V per side, with the real Gm cell and CDAC around them; alctac/loops.py opens the two local loops in a copy of the block netlists | phase_margin_deg, cm_phase_margin_deg, hold_phase_margin_deg, follower_phase_margin_deg, their unity-gain frequencies, ota_dc_gain_db, integrator_gain_error_pct |
 | startup  | a supply ramp, a bias core held at zero current and a late ibias, against the dc operating point | settle_us, tail_ua, tail_ratio |
 | wakeup   | the whole macro powered up from 0 V in 1 us, with ibias present and with ibias 1 us after vdd reaches 1.7 V, with +1.6 ns pairs at 4 MS/s against the settled code at trim_cint 12 | wakeup_us, late_error_lsb |
-| power    | ten back-to-back conversions at 4 MS/s; the logic is added as an estimate from its 43 flip-flops | power_mw, valid_count, lost_count |
+| power    | ten back-to-back conversions at 4 MS/s; the logic is added as an estimate from its 44 flip-flops | power_mw, valid_count, lost_count |
 | abnormal | simultaneous edges, a lone hs edge, a lone ls edge, a normal pair, and a second edge 3 ns after the window end in both orders | valid_count, lost_count, order_errors, simultaneous_offset_lsb |
 | idle     | the front end held in reset for 10 us, over mismatch | out_cm_error_mv |
 | model    | block decks at the corner (Gm cell, timing, integrator, CDAC, comparator, MIM values with and without mismatch), the error model of alctac/model.py, its production trim at 27 C, and one whole-circuit transient at -2 and +2 ns with that trim | inl_lsb, dnl_lsb, agreement_lsb |
@@ -242,20 +250,19 @@ the crossing corners.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so precision_lsb is an estimate from .noise in each switch state.
-One whole-circuit conversion cost 105 to 109 CPU s in the convert bench of
-the CI run above (106.0 CPU s per conversion at tt), with eight simulations
-sharing the cores of a host at 2.0 GHz, against the 15 CPU s aimed for. The
-same benches took 34 to 41 CPU s per conversion in the CI run of commit
-ad43de4 on an earlier day, and the circuits that they simulate are unchanged
-since, so the host ran about 2.8 times slower for this run. The Gm cell's 144 unit instances
-were merged into 31 devices, the tester uses the KLU solver (12 % faster),
-and the extracted blocks are simulated with their fingers merged. What is
-left is the expansion of about 850 kit transistors and 200 capacitors, some
-10 s for every ngspice run (a trim makes five), and their evaluation at some
-2,500 time points a conversion, to which the extracted wiring adds. The whole
-of `.ci/run` took 82 minutes (4,927 s) on 8 cores in that fresh clone,
-against the 30 minutes aimed for. The run of ad43de4, without the model, logic
-and flow benches and their two faults, took 28 minutes (1,676 s).
+One whole-circuit conversion cost 32.7 to 37.0 CPU s in the convert bench of
+the CI run of section 2 (33.6 CPU s per conversion at tt), with eight
+simulations sharing the cores, against the 15 CPU s aimed for. The Gm
+cell's 144 unit instances were merged into 31 devices, the tester uses the
+KLU solver (12 % faster), and the extracted blocks are simulated with their
+fingers merged. What is left is the expansion of about 850 kit transistors
+and 200 capacitors, some 10 s for every ngspice run (a trim makes five), and
+their evaluation at some 2,500 time points a conversion, to which the
+extracted wiring adds. The whole of `.ci/run` took 44 minutes (2,629 s) on
+8 cores in that fresh clone, against the 30 minutes aimed for. The spec
+phase took 2,250 s of it, the four faults 339 s, and the wake-up bench,
+new in this run, about 560 CPU s a corner. The CI run of commit 1511f6f
+took 82 minutes on a host about 2.8 times slower.
 
 ## 7 Use
 
