@@ -19,6 +19,7 @@ import subprocess
 import sys
 
 from .figures import ReadingError
+from .fingers import logical_lines
 from .tester import ROOT, log_errors
 
 DECK = ROOT / "benches" / "loop.sp"
@@ -29,23 +30,12 @@ OPENINGS = [("gm_cell", "vbp", "vbp_gate"), ("bias", "ycm", "ycm_gate")]
 INCLUDE = re.compile(r"^\.include\s+\.\./circuits/", re.IGNORECASE)
 
 
-def join_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def open_gates(text, block, node, opened):
     """The netlist text with every MOSFET gate on node inside .subckt block moved to opened.
 
     Returns (text, moved). A missing block, or a block with no gate on node, raises ReadingError.
     """
-    lines, inside, found, moved = join_lines(text), False, False, 0
+    lines, inside, found, moved = logical_lines(text), False, False, 0
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
