@@ -93,7 +93,7 @@ from .figures import ReadingError
 BOLTZMANN = 1.380649e-23
 BITS = 8
 OFFSET_CENTRE = -trim.OFFSET_RANGE.start
-OFFSET_BITS = (len(trim.OFFSET_RANGE) - 1).bit_length()
+OFFSET_BITS = trim.OFFSET_BITS
 SAMPLE_WORD = 1 << (BITS - 1)
 RANGE_NS = 2.4
 STEP_NS = 0.0002

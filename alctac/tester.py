@@ -15,6 +15,7 @@ import subprocess
 
 import numpy as np
 
+from . import trim
 from .figures import ReadingError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -106,7 +107,7 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
     ramps the supply and the static inputs with it, and writes the supply current and the Gm tail
     bias to supply.txt.
     """
-    if not 0 <= trim_cint <= 31 or not -32 <= trim_offset <= 31:
+    if trim_cint not in trim.CODES or trim_offset not in trim.OFFSET_RANGE:
         raise ValueError(f"trim_cint {trim_cint} or trim_offset {trim_offset} out of range")
     pairs = pairs if pairs is not None else edge_times(intervals_ns)
     last = max(time for pair in pairs for time in pair if time is not None)
@@ -148,10 +149,11 @@ def deck(intervals_ns, trim_cint, trim_offset, header, netlist, vdd, temp=None, 
         "",
         "* Static trim inputs through 50 ohm",
     ]
-    for name, value, width in (("trim_cint", trim_cint, 5), ("trim_offset", trim_offset & 63, 6)):
+    offset_bits = trim.OFFSET_BITS
+    for name, value, width in (("trim_cint", trim_cint, 5), ("trim_offset", trim_offset % (1 << offset_bits), offset_bits)):
         for bit, level in enumerate(bits(value, width)):
             lines += [f"v{name}{bit} {name}{bit}_src 0 {supply(f'{{{level} * vdd}}')}", f"r{name}{bit} {name}{bit}_src {name}{bit} 50"]
-    pins = " ".join([f"trim_cint{bit}" for bit in range(5)] + [f"trim_offset{bit}" for bit in range(6)])
+    pins = " ".join([f"trim_cint{bit}" for bit in range(5)] + [f"trim_offset{bit}" for bit in range(offset_bits)])
     outputs = " ".join([f"code{bit}" for bit in range(CODE_BITS)] + ["valid", "lost"])
     lines += [
         "",

@@ -18,6 +18,7 @@ TRIM_INTERVAL_NS = 1.6
 START_CODE = 16
 CODES = range(32)
 OFFSET_RANGE = range(-32, 32)
+OFFSET_BITS = (len(OFFSET_RANGE) - 1).bit_length()
 LSB_TOLERANCE = 0.02
 
 # Trim bank: fixed part and unit step, as fractions of the nominal Cint
