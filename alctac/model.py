@@ -224,7 +224,7 @@ class Die:
         """Q(T) - Q_0 of equation (1) at T_e."""
         effective = np.asarray(effective_ns, dtype=float)
         slope = np.where(effective >= 0, self.loop_share * self.gain_plus, self.loop_share_minus * self.gain_minus)
-        edge = self.q_edge * np.sign(effective) * (1 - np.exp(-np.abs(effective) / EDGE_NS))
+        edge = self.q_edge * edge_shape(effective)
         return slope * effective * 1e-9 - edge + piecewise(effective, self.residual_ns, self.residual_charge)
 
     def charge(self, interval_ns, code):
@@ -283,6 +283,12 @@ def load_die(text):
     if set(fields) - names or required - set(fields):
         raise ReadingError(f"model parameters: unknown {sorted(set(fields) - names)}, missing {sorted(required - set(fields))}")
     return Die(**fields)
+
+
+def edge_shape(interval_ns):
+    """E(T) of equation (1)."""
+    interval = np.asarray(interval_ns, dtype=float)
+    return np.sign(interval) * (1 - np.exp(-np.abs(interval) / EDGE_NS))
 
 
 def piecewise(x, points, values):

@@ -377,7 +377,7 @@ def line_fit(charge):
     rows, values = [], []
     for interval, total in charge.items():
         if interval and abs(interval) <= LINE_NS + 1e-9:
-            edge = math.copysign(1 - math.exp(-abs(interval) / model.EDGE_NS), interval)
+            edge = float(model.edge_shape(interval))
             rows.append([interval * 1e-9 if interval > 0 else 0.0, interval * 1e-9 if interval < 0 else 0.0, -edge])
             values.append(total - charge[0.0])
     rows = np.array(rows)
@@ -389,7 +389,7 @@ def line_fit(charge):
     slope_plus, slope_minus, q_edge = (float(value) for value in solution)
     residual = {}
     for interval, total in charge.items():
-        edge = math.copysign(1 - math.exp(-abs(interval) / model.EDGE_NS), interval) if interval else 0.0
+        edge = float(model.edge_shape(interval))
         line = (slope_plus if interval >= 0 else slope_minus) * interval * 1e-9 - q_edge * edge
         residual[interval] = total - charge[0.0] - line
     return slope_plus, slope_minus, q_edge, residual
