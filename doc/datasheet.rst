@@ -225,8 +225,8 @@ has seen win_done, also gives lost.
 After power-up the macro converts within 2 LSB of its settled code 0.61 to
 0.87 us after vdd reaches 1.7 V at the four corners, with ibias present from
 the start, and 0.87 to 1.37 us after ibias arrives when ibias comes late
-(wake-up bench, +1.6 ns pairs at 4 MS/s, rst_n released 30 ns after vdd
-reaches 1.7 V). Until then the common-mode servo of the integrator is still
+(wake-up bench in the CI run of section 5, extracted core, +1.6 ns pairs at
+4 MS/s, rst_n released 30 ns after vdd reaches 1.7 V). Until then the common-mode servo of the integrator is still
 slewing, and conversions can raise valid with any code, so the controller
 must discard the codes of the first 1 us after vdd reaches 1.7 V, or 1.5 us
 after ibias arrives.
