@@ -94,7 +94,10 @@ tt. The power includes 0.20 mW estimated for the logic. The flow rows are
 the worst of the slow and fast Liberty corners with 5 % derate, as
 doc/logic.rst describes. The configurations of the drawn blocks end SIGNOFF
 PASS, and all four planted faults are caught. The whole of `.ci/run` took
-44 minutes (2629 s) on 8 cores.
+44 minutes (2629 s) on 8 cores. A last `.ci/run` in the same way on commit
+c8d43db, after shared code in the tester, model and loop bench was merged
+and the trim map fault patch regenerated, ended SIGNOFF PASS for every
+configuration with the same figure in every row, in 38 minutes (2,307 s).
 
 `make model-corners` and `make model-mc` on commit db0a9ac, whose circuits
 are those of the run above, trim every one of 1000 model dies at each
